@@ -1,0 +1,88 @@
+"""The kit's SG13_dev PCells, loaded into plain klayout.db with string parameters.
+
+The IHP PCell library is written against KLayout's application module `pya`; in a
+standalone Python the same API is `klayout.db`, so it is registered under that name
+before the library is imported. Parameters are given as strings, as the kit expects
+('5u', not 5e-6).
+"""
+
+import os
+import sys
+
+import klayout.db as db
+
+from . import pdk
+
+# loris name -> (PCell name in SG13_dev, SPICE model)
+DEVICES = {
+    "sg13_hv_nmos": ("nmosHV", "sg13_hv_nmos"),
+    "sg13_hv_pmos": ("pmosHV", "sg13_hv_pmos"),
+    "rppd": ("rppd", "rppd"),
+    "ptap1": ("ptap1", None),
+    "ntap1": ("ntap1", None),
+}
+
+_LIB = None
+
+
+def kit_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set: loris needs the ihp-sg13g2 kit under it")
+    path = os.path.join(root, pdk.KIT, "libs.tech", "klayout")
+    if not os.path.isdir(path):
+        raise RuntimeError(f"kit {pdk.KIT} not found under PDK_ROOT={root}")
+    return path
+
+
+def library():
+    """Load SG13_dev once and return it."""
+    global _LIB
+    if _LIB is not None:
+        return _LIB
+    lib = db.Library.library_by_name("SG13_dev")
+    if lib is None:
+        base = kit_path()
+        sys.modules.setdefault("pya", db)
+        for sub in ("python", os.path.join("python", "pycell4klayout-api", "source", "python")):
+            p = os.path.join(base, sub)
+            if p not in sys.path:
+                sys.path.insert(0, p)
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        lib = db.Library.library_by_name("SG13_dev")
+    if lib is None:
+        raise RuntimeError("the kit's PCell library SG13_dev did not load")
+    _LIB = lib
+    return lib
+
+
+def um(value):
+    """A length in um as the kit's string parameter ('5u')."""
+    v = pdk.snap(value)
+    return f"{v:g}u"
+
+
+def pcell(layout, device, kit=pdk.KIT, **params):
+    """A PCell variant of `device` in `layout`, with string parameters.
+
+    Unknown devices and kits are refused with a clear error.
+    """
+    pdk.check_kit(kit)
+    if device not in DEVICES:
+        raise ValueError(f"unknown device {device!r}: loris knows {', '.join(sorted(DEVICES))}")
+    library()
+    name = DEVICES[device][0]
+    sparams = {k: (v if isinstance(v, str) else um(v) if k in ("w", "l", "b", "ws") else str(v))
+               for k, v in params.items()}
+    if layout.technology_name != "sg13g2":
+        layout.technology_name = "sg13g2"
+    cell = layout.create_cell(name, "SG13_dev", sparams)
+    if cell is None:
+        raise RuntimeError(f"SG13_dev did not draw {name} with {sparams}")
+    return cell
+
+
+def model(device):
+    if device not in DEVICES:
+        raise ValueError(f"unknown device {device!r}")
+    return DEVICES[device][1]

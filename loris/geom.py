@@ -1,0 +1,51 @@
+"""Small drawing helpers on klayout.db: boxes in um, contacts and via stacks."""
+
+import klayout.db as db
+
+from . import pdk
+
+
+def dbu(value):
+    """um -> database units (1 nm), on the 5 nm drawing grid."""
+    return int(round(pdk.snap(value) / pdk.DBU))
+
+
+class Canvas:
+    """A cell and its layout, drawn in um on named kit layers."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self._idx = {}
+
+    def layer(self, name):
+        if name not in self._idx:
+            ln, dt = pdk.LAYERS[name]
+            self._idx[name] = self.layout.layer(ln, dt)
+        return self._idx[name]
+
+    def box(self, name, x1, y1, x2, y2):
+        b = db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2)))
+        self.cell.shapes(self.layer(name)).insert(b)
+        return b
+
+    def label(self, metal, text, x, y, pin_box=None):
+        """A net name on `metal`'s text layer, with a pin shape where given."""
+        self.cell.shapes(self.layer(metal + ".text")).insert(db.Text(text, db.Trans(dbu(x), dbu(y))))
+        if pin_box is not None:
+            self.box(metal + ".pin", *pin_box)
+
+    def via(self, lower, x, y):
+        """A single via from `lower` metal to the one above, centred at (x, y), with
+        both metals' pads (rules V1.a, V1.c1, Mn.c1 of the layout rules)."""
+        upper = {"Metal1": "Metal2", "Metal2": "Metal3"}[lower]
+        cut = pdk.VIA_BELOW[upper]
+        h = pdk.RULES["V1.a"] / 2
+        self.box(cut, x - h, y - h, x + h, y + h)
+        e = h + pdk.RULES["V1.c1"]
+        self.box(lower, x - e, y - e, x + e, y + e)
+        self.box(upper, x - e, y - e, x + e, y + e)
+
+    def contact(self, x, y):
+        h = pdk.RULES["Cnt.a"] / 2
+        self.box("Cont", x - h, y - h, x + h, y + h)
