@@ -1,0 +1,36 @@
+# loris
+
+loris is a Python library on klayout.db that draws matched SG13G2 3.3 V analog structures
+(unit current-source arrays now; cascode and Wilson mirrors, interdigitated differential
+pairs, M-2M ladder tiles, rppd resistor arrays, guard rings, a channel router and hv logic
+gates as they are built) from a small description, and writes for each cell its GDS, a SPICE
+netlist written from the description (never read back from the layout) and, for blocks, a
+LEF. Its proof is a transistor-level CMOS port of a 1985 A-law (A-128) PCM decoder on the
+IHP SG13G2 kit. What is built and what is still open is listed in `signoff/pending`.
+
+## Two commands
+
+    make          # builds every cell's views into build/ (GDS, SPICE, intent for the checks)
+    make test     # the tests (pytest), then `signoff run signoff/decoder.toml`
+
+`make check` runs loris's own layout invariants on the built GDS; `make lvs-klayout` runs
+the kit's KLayout LVS deck on each cell against its loris netlist.
+
+## Tools the project needs
+
+- Python 3.10 or newer with `klayout` (0.30), `psutil` and `pytest` (`.ci/run` installs them).
+- The ihp-sg13g2 kit under `$PDK_ROOT`, ngspice, Magic, Netgen and KLayout.
+- `signoff`, the sign-off command installed on the machine: `signoff run signoff/decoder.toml`
+  judges what `make` built (the kit's KLayout DRC deck, LVS by Magic and Netgen, extraction,
+  the specification's benches over its corners, the planted faults). Its last line decides:
+  only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is listed in
+  `signoff/pending`, each with its reason; the decoder is not signed off while it holds a row.
+
+## Layout
+
+    loris/            the library (pdk, devices, geom, array, rings, router, build, checks/, model/)
+    cells/            one description per cell
+    benches/          ngspice decks
+    signoff/          decoder.toml, the locked decoder.limits.toml, pending
+    tests/            pytest; cases/ (own inputs), fixtures/ (taken from elsewhere), faults/ (patches)
+    docs/             design.md, review.md
