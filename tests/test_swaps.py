@@ -1,0 +1,50 @@
+"""Every swap of two units of different groups in a small real array (kit PCells,
+loris's routing) is found by the centroid check on the drawn GDS (design review,
+finding 2). Dummies count as a group of their own (their drains are on VSS)."""
+
+import itertools
+
+from loris import array
+from loris.checks import invariants
+
+PATTERN = [["4", "2", "4"], ["d", "1", "d"], ["4", "2", "4"]]
+
+
+def desc():
+    return {
+        "name": "swaps", "kit": "ihp-sg13g2", "device": "sg13_hv_nmos", "w": 1.0, "l": 1.0,
+        "groups": {"1": {"net": "D1", "units": 1}, "2": {"net": "D2", "units": 2},
+                   "4": {"net": "D4", "units": 4}},
+        "dummy": "d", "gate": "VGM", "source": "VSS", "pattern": PATTERN, "dummy_rows": 1,
+    }
+
+
+def drawn(swap=None):
+    arr = array.UnitArray(desc())
+    if swap:
+        (c1, r1), (c2, r2) = swap
+        s = arr.slots
+        s[r1][c1], s[r2][c2] = s[r2][c2], s[r1][c1]
+        arr._plan_channels()  # the routing follows the units to their new slots
+    ly, _ = arr.draw()
+    return ly, arr.intent()
+
+
+def test_unswapped_passes():
+    ly, intent = drawn()
+    assert invariants.check_centroid(ly, intent).ok
+
+
+def test_every_swap_of_different_groups_fails():
+    arr = array.UnitArray(desc())
+    nd = arr.nd
+    slots = [(c + nd, r + nd) for r in range(3) for c in range(3)]
+    pairs = [(a, b) for a, b in itertools.combinations(slots, 2)
+             if arr.slots[a[1]][a[0]] != arr.slots[b[1]][b[0]]]
+    assert len(pairs) == 36 - (6 + 1 + 1)  # 9 slots; same-group pairs: 4 fours, 2 twos, 2 dummies
+    missed = []
+    for a, b in pairs:
+        ly, intent = drawn((a, b))
+        if invariants.check_centroid(ly, intent).ok:
+            missed.append((a, b))
+    assert not missed, f"swaps not found: {missed}"
