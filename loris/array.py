@@ -266,6 +266,8 @@ class UnitArray:
 
     # -- views -----------------------------------------------------------------
     def intent(self):
+        """What was asked for (groups, nets, ring and its outer box as drawn by
+        draw()); the checks read what was drawn from the GDS."""
         d = self.d
         return {
             "cell": d["name"],
@@ -274,7 +276,8 @@ class UnitArray:
             "gate_net": self.gate,
             "dummy_net": self.vss,
             "nets": self.trunk_nets + [self.vss],
-            "rings": [{"supply": self.vss, "kind": "ptap"}],
+            "rings": [{"supply": self.vss, "kind": "ptap",
+                       "outer": [pdk.snap(v) for v in self.outer]}],
         }
 
     def netlist(self, ports):
