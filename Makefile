@@ -18,6 +18,7 @@ check: $(GDS)
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) check lvs-klayout
 	signoff run signoff/decoder.toml
 
 signoff: all

@@ -14,6 +14,6 @@ arrives with <part>" means the part is not built yet; its row stands in signoff/
 | 6 | the mirror ratio was left free | the four-unit replica R in master_array (group DR, 4 units); the mirror's 4:1 ratio | replica built; mirror open: arrives with the mirrors (issue 3) |
 | 7 | the headroom stack does not close hot | the unit's saturation margin at the locked corners (benches/array.sp, figure array.sat_margin_v); the whole stack | unit margin: benches/array.sp; stack open: arrives with the ladder and switches |
 | 8 | cold operating points blow the CI budget | the array bench is one DC sweep; the times table in docs/design.md | array timed; the decoder's static bench open |
-| 9 | the kit ships a KLayout LVS deck | `make lvs-klayout` (tools/lvs_klayout.py) on master_array | built for master_array; not run in CI (signoff's Magic and Netgen LVS is the sign-off) |
+| 9 | the kit ships a KLayout LVS deck | `make lvs-klayout` (tools/lvs_klayout.py) on master_array | built for master_array: MATCH with 187 devices on each side (run: `make lvs-klayout`, --no_simplify); run by `make test` in CI beside signoff's Magic and Netgen LVS, which is the sign-off |
 | 10 | resistance extraction fails on cells without transistors | parasitics = "rc" on master_array (it has transistors) in signoff/decoder.toml | rc for master_array; "c" for R_R and ring-only cells arrives with them |
 | 11 | the drift stretch row cannot be met with an ideal V_REF | the analysis, printed unmet | open: arrives with the reference loop and the drift bench |
