@@ -10,7 +10,7 @@ Unit: one-finger sg13_hv_nmos sink for I_m = 3.2 uA, gate VGM (sizing in docs/de
 from loris.array import centrosymmetric_pattern
 
 COLS, ROWS = 15, 9
-UNIT_W, UNIT_L = 5.0, 9.0
+UNIT_W, UNIT_L = 5.0, 10.0
 
 GROUPS = {
     "1": {"net": "D1", "units": 1},
