@@ -13,16 +13,22 @@ PSD_ENC = 0.10    # pSD over tie Activ (pSD.c1 needs 0.03)
 CONT_PITCH = 0.50  # along a tie; Cnt.b 0.18 between contacts
 
 
+NW_ENC = 0.62     # NWell over an n+ tie (NW.e1, inside ThickGateOx; NW.e needs 0.24)
+KINDS = ("ptap", "ntap")
+
+
 def tie_strip(cv, x1, y1, x2, y2, kind="ptap"):
-    """A straight contacted tie from (x1, y1) to (x2, y2), axis-aligned box given by
-    its corners; contacts on its centre line."""
-    if kind != "ptap":
-        raise ValueError(f"unknown tie kind {kind!r}: only 'ptap' is drawn so far")
+    """A straight contacted tie, the axis-aligned box (x1, y1)-(x2, y2); contacts on
+    its centre line. ptap: p+ (pSD) substrate tie; ntap: n+ tie (no pSD), whose NWell
+    the caller draws (guard_ring does)."""
+    if kind not in KINDS:
+        raise ValueError(f"unknown tie kind {kind!r}: loris draws {', '.join(KINDS)}")
     cv.box("Activ", x1, y1, x2, y2)
-    cv.box("Substrate", x1, y1, x2, y2)
     cv.box("Metal1", x1, y1, x2, y2)
-    e = PSD_ENC
-    cv.box("pSD", x1 - e, y1 - e, x2 + e, y2 + e)
+    if kind == "ptap":
+        cv.box("Substrate", x1, y1, x2, y2)
+        e = PSD_ENC
+        cv.box("pSD", x1 - e, y1 - e, x2 + e, y2 + e)
     horizontal = (x2 - x1) >= (y2 - y1)
     length = (x2 - x1) if horizontal else (y2 - y1)
     c0 = 0.18  # first contact centre from the end: Cnt.c 0.07 + half a contact + margin
@@ -38,7 +44,9 @@ def tie_strip(cv, x1, y1, x2, y2, kind="ptap"):
 
 def guard_ring(cv, x1, y1, x2, y2, supply="VSS", kind="ptap", width=TIE_W):
     """A closed tie ring whose inner edge is the box (x1, y1)-(x2, y2).
-    Returns the outer box (of the tie Activ) and labels the ring's Metal1 with `supply`."""
+    Returns the outer box (of the tie Activ) and labels the ring's Metal1 with `supply`.
+    An ntap ring (n+ to VDD around PMOS) also gets one NWell over the ring and all it
+    encloses, NW_ENC beyond the ring's outer edge."""
     w = width
     X1, Y1, X2, Y2 = x1 - w, y1 - w, x2 + w, y2 + w
     tie_strip(cv, X1, Y1, X2, y1, kind)            # bottom
@@ -47,4 +55,7 @@ def guard_ring(cv, x1, y1, x2, y2, supply="VSS", kind="ptap", width=TIE_W):
     tie_strip(cv, x2, y1, X2, y2, kind)            # right
     lx, ly = pdk.snap((X1 + X2) / 2), pdk.snap((Y2 + y2) / 2)
     cv.label("Metal1", supply, lx, ly, pin_box=(lx - 0.5, y2, lx + 0.5, Y2))
+    if kind == "ntap":
+        e = NW_ENC
+        cv.box("NWell", X1 - e, Y1 - e, X2 + e, Y2 + e)
     return X1, Y1, X2, Y2

@@ -26,11 +26,11 @@ def case(name):
 # ---- deck log
 
 def test_log_match_passes():
-    assert T.read_log(os.path.join(CASES, "match.log")) is True
+    assert T.read_log(os.path.join(CASES, "match_log.txt")) is True
 
 
 def test_log_mismatch_fails():
-    assert T.read_log(os.path.join(CASES, "mismatch.log")) is False
+    assert T.read_log(os.path.join(CASES, "mismatch_log.txt")) is False
 
 
 def test_log_missing_fails(tmp_path):
@@ -42,11 +42,11 @@ def test_log_missing_fails(tmp_path):
     "",
     "   \n",
     "Memory Usage (1K) : Starting SG13G2 LVS Comparison\n",          # cut before the verdict
-    case("match.log") + case("mismatch.log"),                         # both verdicts
-    case("mismatch.log") + case("match.log"),                         # both, other order
-    case("match.log") * 2,                                            # verdict twice
-    case("match.log").replace("LVS Total Run time", "LVS Total"),     # deck did not finish
-    case("match.log").replace("Netlists match.", "Netlists mat"),     # garbled verdict
+    case("match_log.txt") + case("mismatch_log.txt"),                         # both verdicts
+    case("mismatch_log.txt") + case("match_log.txt"),                         # both, other order
+    case("match_log.txt") * 2,                                            # verdict twice
+    case("match_log.txt").replace("LVS Total Run time", "LVS Total"),     # deck did not finish
+    case("match_log.txt").replace("Netlists match.", "Netlists mat"),     # garbled verdict
 ])
 def test_log_garbled_fails(text):
     with pytest.raises(T.LvsError):
