@@ -141,6 +141,7 @@ class UnitArray:
         self.xg = pdk.snap(0.34 + self.l / 2)
         self.act_w = pdk.snap(self.l + 0.68)
         self.px = pdk.snap(self.act_w + self.gap)
+        self.xl = -self.gap / 2 - 0.2  # left end of the tie strips, the ring's inner edge
         self.net_of = {k: g["net"] for k, g in desc["groups"].items()}
         self.gate = desc["gate"]
         self.vss = desc["source"]
@@ -195,7 +196,7 @@ class UnitArray:
                 self._unit_wiring(cv, r, c, tok, x0, y0)
             self._channel(cv, r, nets_seen)
         # tie strips below every row, joined to the ring
-        xl = -self.gap / 2 - 0.2
+        xl = self.xl
         xr = (self.cols - 1) * self.px + self.act_w + self.gap / 2 + 0.2
         for r in range(self.rows):
             y0 = -r * self.py
@@ -250,7 +251,7 @@ class UnitArray:
 
     def _trunk_x(self, net):
         k = self.trunk_nets.index(net)
-        ring_left = -self.gap / 2 - 0.2 - 2 * rings.TIE_W - rings.PSD_ENC
+        ring_left = self.xl - 2 * rings.TIE_W - rings.PSD_ENC
         return pdk.snap(ring_left - 1.2 - k * TRUNK_PITCH)
 
     def _trunks(self, cv, X1, Y2, nets_seen):
