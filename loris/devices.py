@@ -6,8 +6,11 @@ before the library is imported. Parameters are given as strings, as the kit expe
 ('5u', not 5e-6).
 """
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -48,7 +51,17 @@ def library():
             p = os.path.join(base, sub)
             if p not in sys.path:
                 sys.path.insert(0, p)
-        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        # The kit's library writes each preprocessed PCell module to a fixed name in the
+        # temporary folder (<module>_pre.py) and deletes it; two builds at once (signoff's
+        # faults run in parallel) would delete each other's files. Each process loads it
+        # through a temporary folder of its own.
+        private = tempfile.mkdtemp(prefix="loris-pcells-")
+        atexit.register(shutil.rmtree, private, True)
+        saved, tempfile.tempdir = tempfile.tempdir, private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        finally:
+            tempfile.tempdir = saved
         lib = db.Library.library_by_name("SG13_dev")
     if lib is None:
         raise RuntimeError("the kit's PCell library SG13_dev did not load")

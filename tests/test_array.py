@@ -117,3 +117,14 @@ def test_build_small_gds(tmp_path):
     intent = json.load(open(tmp_path / "s.json"))
     assert intent["groups"] == {"D1": 1, "D2": 2, "D4": 4}
     assert arr.px > 0 and arr.py > 0
+
+
+def test_parallel_builds_do_not_collide(tmp_path):
+    # The kit's PCell library writes fixed-name temporary files; signoff's faults build
+    # copies at the same time. Four builds at once must all succeed.
+    procs = [subprocess.Popen([sys.executable, "-m", "loris.build", "master_array", str(tmp_path / f"b{i}")],
+                              cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+             for i in range(4)]
+    outs = [p.communicate(timeout=300)[0].decode() for p in procs]
+    assert all(p.returncode == 0 for p in procs), outs
+    assert all((tmp_path / f"b{i}" / "gds" / "master_array.gds").exists() for i in range(4))
