@@ -1,1 +1,1 @@
-"""Hand models of the decoder: mismatch (Pelgrom) figures from the kit's coefficients."""
+"""Hand models of the decoder, each held once against a second calculation or a simulation."""
