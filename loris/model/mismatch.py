@@ -23,6 +23,8 @@ import os
 import re
 from dataclasses import dataclass
 
+from . import files
+
 PARAM_FILE = "sg13g2_moshv_mismatch.lib"
 MODEL_FILE = "sg13g2_moshv_mod_mismatch.lib"
 REPLICA_UNITS = 4
@@ -53,14 +55,8 @@ def models_dir():
     return os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", "models")
 
 
-def _read(path):
-    try:
-        with open(path, encoding="utf-8") as handle:
-            return handle.read()
-    except OSError as error:
-        raise KitFileError(f"cannot read kit file {path}: {error}") from None
-    except UnicodeDecodeError as error:
-        raise KitFileError(f"kit file {path} is not text: {error}") from None
+def read_kit_file(path):
+    return files.read_text(path, KitFileError)
 
 
 def kit_coefficients(device="sg13_hv_nmos", folder=None):
@@ -73,7 +69,7 @@ def kit_coefficients(device="sg13_hv_nmos", folder=None):
         raise KeyError(f"no mismatch model for device {device!r}")
     folder = folder or models_dir()
     prefix = _PREFIX[device]
-    text = _read(os.path.join(folder, PARAM_FILE))
+    text = read_kit_file(os.path.join(folder, PARAM_FILE))
     params = {}
     for name in ("delvto", "factuo", "dw", "dl"):
         key = f"{prefix}_{name}_mm"
@@ -86,7 +82,7 @@ def kit_coefficients(device="sg13_hv_nmos", folder=None):
         if not 0 < value < 1:
             raise KitFileError(f"{PARAM_FILE}: {key} = {value} is outside (0, 1)")
         params[name] = value
-    model = re.sub(r"\s+", "", _read(os.path.join(folder, MODEL_FILE)))
+    model = re.sub(r"\s+", "", read_kit_file(os.path.join(folder, MODEL_FILE)))
     area = "/sqrt(m*l*w*1e12)"
     wanted = [f"delvto='agauss(0,{prefix}_delvto_mm{area},", f"factuo='agauss(1,{prefix}_factuo_mm{area},",
               f"w='agauss(w,{prefix}_dw_mm,", f"l='agauss(l,{prefix}_dl_mm,"]
