@@ -1,6 +1,8 @@
 # loris: build the decoder's views into build/, check them, test, sign off.
 PYTHON ?= python3
-CELLS := master_array
+CELLS := master_array mirror_cascode mirror_wilson
+# loris.checks holds the unit arrays' invariants, so only arrays are checked
+ARRAYS := master_array
 GDS := $(CELLS:%=build/gds/%.gds)
 SRC := $(wildcard loris/*.py)
 
@@ -12,7 +14,7 @@ build/gds/%.gds build/spice/%.spice build/gds/%.json: cells/%.py $(SRC)
 	$(PYTHON) -m loris.build $* build
 
 check: $(GDS)
-	@for c in $(CELLS); do \
+	@for c in $(ARRAYS); do \
 	  $(PYTHON) -m loris.checks build/gds/$$c.gds --intent build/gds/$$c.json || exit 1; \
 	done
 

@@ -21,8 +21,6 @@ track, its source to the tie strip. Tracks leave the array on the left through t
 guard ring to vertical Metal3 trunks, one per net, labelled with the net's name.
 """
 
-import json
-
 import klayout.db as db
 
 from . import devices, geom, pdk, rings, router
@@ -299,13 +297,5 @@ class UnitArray:
 
 def build(desc, gds, spice=None, intent=None, ports=None):
     arr = UnitArray(desc)
-    ly, top = arr.draw()
-    ly.write(gds)
-    if spice:
-        with open(spice, "w") as f:
-            f.write(f"* {desc['name']}: written by loris.array from its description; do not edit\n")
-            f.write(arr.netlist(ports or (arr.trunk_nets + [arr.vss])))
-    if intent:
-        with open(intent, "w") as f:
-            json.dump(arr.intent(), f, indent=1)
-    return arr
+    return geom.write_views(arr, desc["name"], "loris.array", gds, spice, intent,
+                            ports or (arr.trunk_nets + [arr.vss]))

@@ -5,7 +5,9 @@ import importlib.util
 import os
 import sys
 
-from . import array
+from . import array, mirrors
+
+GENERATORS = {"array": array.build, "mirrors": mirrors.build}
 
 
 def load_cell(name, root="."):
@@ -23,13 +25,16 @@ def main(argv):
         raise SystemExit("usage: python3 -m loris.build CELL OUTDIR")
     name, out = argv
     mod = load_cell(name)
+    generator = getattr(mod, "GENERATOR", "array")
+    if generator not in GENERATORS:
+        raise SystemExit(f"cell {name}: unknown generator {generator!r}")
     os.makedirs(os.path.join(out, "gds"), exist_ok=True)
     os.makedirs(os.path.join(out, "spice"), exist_ok=True)
-    array.build(mod.DESCRIPTION,
-                gds=os.path.join(out, "gds", name + ".gds"),
-                spice=os.path.join(out, "spice", name + ".spice"),
-                intent=os.path.join(out, "gds", name + ".json"),
-                ports=mod.PORTS)
+    GENERATORS[generator](mod.DESCRIPTION,
+                          gds=os.path.join(out, "gds", name + ".gds"),
+                          spice=os.path.join(out, "spice", name + ".spice"),
+                          intent=os.path.join(out, "gds", name + ".json"),
+                          ports=mod.PORTS)
 
 
 if __name__ == "__main__":

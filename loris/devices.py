@@ -25,6 +25,13 @@ DEVICES = {
     "ntap1": ("ntap1", None),
 }
 
+# The PCells' smallest W and L in um (the kit's tech parameters nmosHV_minW and friends);
+# below them the PCell silently draws the minimum instead.
+MIN_SIZE = {
+    "sg13_hv_nmos": (0.30, 0.45),
+    "sg13_hv_pmos": (0.30, 0.40),
+}
+
 _LIB = None
 
 
@@ -93,6 +100,19 @@ def pcell(layout, device, kit=pdk.KIT, **params):
     if cell is None:
         raise RuntimeError(f"SG13_dev did not draw {name} with {sparams}")
     return cell
+
+
+def check_size(device, w, l):
+    """Refuse a MOS W/L that the kit's PCell would not draw as asked."""
+    if device not in MIN_SIZE:
+        raise ValueError(f"unknown device {device!r}: loris sizes {', '.join(sorted(MIN_SIZE))}")
+    wmin, lmin = MIN_SIZE[device]
+    if not (pdk.on_grid(w) and pdk.on_grid(l)):
+        raise ValueError(f"W/L = {w}/{l} um is off the {pdk.GRID} um grid")
+    if w < wmin - 1e-9 or l < lmin - 1e-9:
+        raise ValueError(f"W/L = {w:g}/{l:g} um is below the kit's minimum {wmin:g}/{lmin:g} um "
+                         f"for {device}")
+    return pdk.snap(w), pdk.snap(l)
 
 
 def model(device):

@@ -1,5 +1,7 @@
 """Small drawing helpers on klayout.db: boxes in um, contacts and via stacks."""
 
+import json
+
 import klayout.db as db
 
 from . import pdk
@@ -49,3 +51,17 @@ class Canvas:
     def contact(self, x, y):
         h = pdk.RULES["Cnt.a"] / 2
         self.box("Cont", x - h, y - h, x + h, y + h)
+
+
+def write_views(cell, name, writer, gds, spice=None, intent=None, ports=None):
+    """Write a generator's GDS, its netlist (from the description) and its intent."""
+    layout, _ = cell.draw()
+    layout.write(gds)
+    if spice:
+        with open(spice, "w") as handle:
+            handle.write(f"* {name}: written by {writer} from its description; do not edit\n")
+            handle.write(cell.netlist(ports))
+    if intent:
+        with open(intent, "w") as handle:
+            json.dump(cell.intent(), handle, indent=1)
+    return cell

@@ -46,6 +46,10 @@ METALS = ("Metal1", "Metal2", "Metal3")
 VIA_BELOW = {"Metal2": "Via1", "Metal3": "Via2"}
 
 RULES = {
+    # 5.1 NWell
+    "NW.b1": 1.80,   # min PWell width between NWells of different nets
+    "NW.c1": 0.62,   # enclosure of P+Activ inside ThickGateOx
+    "NW.e1": 0.62,   # enclosure of an n+ tie inside ThickGateOx
     # 5.5 Activ
     "Act.a": 0.15,   # min width
     "Act.b": 0.21,   # min space
@@ -55,14 +59,17 @@ RULES = {
     "TGO.f": 0.86,   # min width
     # 5.8 GatPoly
     "Gat.a3": 0.45,  # min channel length, 3.3 V NFET
+    "Gat.a4": 0.40,  # min channel length, 3.3 V PFET
     "Gat.b": 0.18,   # min space
     "Gat.b1": 0.25,  # min space between unrelated 3.3 V gates over Activ
     "Gat.c": 0.18,   # end cap over Activ
     "Gat.d": 0.07,   # GatPoly space to Activ
     # 5.10 pSD
     "pSD.a": 0.31,   # min width
+    "pSD.c": 0.18,   # enclosure of P+Activ in NWell
     "pSD.c1": 0.03,  # enclosure of P+Activ in PWell
     "pSD.d": 0.18,   # space to unrelated N+Activ in PWell
+    "pSD.d1": 0.03,  # space to N+Activ in NWell
     "pSD.j1": 0.40,  # space to NFET gate inside ThickGateOx
     # 5.14 Cont
     "Cnt.a": 0.16,   # exact size
@@ -83,6 +90,7 @@ RULES = {
     "V1.c1": 0.05,   # Metal1 enclosure on two opposite sides
     "Vn.c1": 0.05,   # Metal(n) enclosure on two opposite sides
     # 7.2.2 Additional Rules for Substrate and NWell Ties
+    "LU.a": 20.0,    # max space from P+Activ in NWell to an NWell tie
     "LU.b": 20.0,    # max space from N+Activ in PWell to a substrate tie
     "LU.d1": 6.0,    # max substrate-tie Activ extension beyond Cont
 }

@@ -15,6 +15,7 @@ CONT_PITCH = 0.50  # along a tie; Cnt.b 0.18 between contacts
 
 NW_ENC = 0.62     # NWell over an n+ tie (NW.e1, inside ThickGateOx; NW.e needs 0.24)
 KINDS = ("ptap", "ntap")
+WELLS = ("cover", "band")
 
 
 def tie_strip(cv, x1, y1, x2, y2, kind="ptap"):
@@ -42,11 +43,15 @@ def tie_strip(cv, x1, y1, x2, y2, kind="ptap"):
             cv.contact(pdk.snap((x1 + x2) / 2), pdk.snap(y1 + t))
 
 
-def guard_ring(cv, x1, y1, x2, y2, supply="VSS", kind="ptap", width=TIE_W):
+def guard_ring(cv, x1, y1, x2, y2, supply="VSS", kind="ptap", width=TIE_W, well="cover"):
     """A closed tie ring whose inner edge is the box (x1, y1)-(x2, y2).
     Returns the outer box (of the tie Activ) and labels the ring's Metal1 with `supply`.
-    An ntap ring (n+ to VDD around PMOS) also gets one NWell over the ring and all it
-    encloses, NW_ENC beyond the ring's outer edge."""
+    An ntap ring (n+ to VDD around PMOS) also gets NWell, NW_ENC beyond the ring's outer
+    edge: with well="cover" one NWell over the ring and all it encloses, with
+    well="band" only a band under the ring (NW_ENC inside its inner edge too), so that
+    wells of other nets can sit inside."""
+    if well not in WELLS:
+        raise ValueError(f"unknown ring well {well!r}: loris draws {', '.join(WELLS)}")
     w = width
     X1, Y1, X2, Y2 = x1 - w, y1 - w, x2 + w, y2 + w
     tie_strip(cv, X1, Y1, X2, y1, kind)            # bottom
@@ -57,5 +62,11 @@ def guard_ring(cv, x1, y1, x2, y2, supply="VSS", kind="ptap", width=TIE_W):
     cv.label("Metal1", supply, lx, ly, pin_box=(lx - 0.5, y2, lx + 0.5, Y2))
     if kind == "ntap":
         e = NW_ENC
-        cv.box("NWell", X1 - e, Y1 - e, X2 + e, Y2 + e)
+        if well == "cover":
+            cv.box("NWell", X1 - e, Y1 - e, X2 + e, Y2 + e)
+        else:
+            cv.box("NWell", X1 - e, Y1 - e, X2 + e, y1 + e)
+            cv.box("NWell", X1 - e, y2 - e, X2 + e, Y2 + e)
+            cv.box("NWell", X1 - e, y1 + e, x1 + e, y2 - e)
+            cv.box("NWell", x2 - e, y1 + e, X2 + e, y2 - e)
     return X1, Y1, X2, Y2
