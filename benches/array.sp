@@ -6,7 +6,7 @@
 * saturated on-switch of each master group switch pair is the cascode above it; here every group
 * drain is held at one voltage vhold instead, by ideal sources, as that switch's source would be.
 *
-* vhold = 0.5 V: the drain voltage the master switches are to hold the units at (docs/sizing.md):
+* vhold = 0.5 V: the drain voltage the master switches are to hold the units at (doc/design.md, master unit sizing):
 * the ladder input node sits near 0.7 V at tt, full scale, which leaves the switch about 0.2 V.
 *
 * Replica R: a bench servo (ideal elements, bench only) holds DR at vhold and sets VGM so that

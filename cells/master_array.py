@@ -4,7 +4,7 @@
 replica R and groups 2 and 4 on the innermost point-symmetric pairs; groups 8, 16,
 32 and 64 spread over the remaining pairs in proportion to their size; the two dummy
 pairs on the four corners; one ring of dummy units around; a p+ guard ring to VSS.
-Unit: one-finger sg13_hv_nmos sink for I_m = 3.2 uA, gate VGM (sizing in docs/design.md).
+Unit: one-finger sg13_hv_nmos sink for I_m = 3.2 uA, gate VGM (sizing in doc/design.md).
 """
 
 from loris.array import centrosymmetric_pattern

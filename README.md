@@ -11,14 +11,16 @@ IHP SG13G2 kit. What is built and what is still open is listed in `signoff/pendi
 ## Two commands
 
     make          # builds every cell's views into build/ (GDS, SPICE, intent for the checks)
-    make test     # the tests (pytest), then `signoff run signoff/decoder.toml`
+    make test     # pytest, make check, make lvs-klayout, then signoff run signoff/decoder.toml
 
-`make check` runs loris's own layout invariants on the built GDS; `make lvs-klayout` runs
-the kit's KLayout LVS deck on each cell against its loris netlist.
+`make check` runs loris's own layout invariants on the built unit arrays; `make lvs-klayout`
+runs the kit's KLayout LVS deck on each cell against its loris netlist. The hand model prints
+its figures with `python3 -m loris.model COMMAND` (table, static, mirror, ladder, budget,
+drift, supply, headroom).
 
 ## Tools the project needs
 
-- Python 3.10 or newer with `klayout` (0.30), `psutil` and `pytest` (`.ci/run` installs them).
+- Python 3.11 or newer with `klayout` (0.30), `psutil` and `pytest` (`.ci/run` installs them).
 - The ihp-sg13g2 kit under `$PDK_ROOT`, ngspice, Magic, Netgen and KLayout.
 - `signoff`, the sign-off command installed on the machine: `signoff run signoff/decoder.toml`
   judges what `make` built (the kit's KLayout DRC deck, LVS by Magic and Netgen, extraction,
@@ -28,9 +30,10 @@ the kit's KLayout LVS deck on each cell against its loris netlist.
 
 ## Layout
 
-    loris/            the library (pdk, devices, geom, array, rings, router, build, checks/, model/)
+    loris/            the library (pdk, devices, geom, array, mirrors, rings, router, build, checks/, model/)
     cells/            one description per cell
     benches/          ngspice decks
     signoff/          decoder.toml, the locked decoder.limits.toml, pending
-    tests/            pytest; cases/ (own inputs), fixtures/ (taken from elsewhere), faults/ (patches)
-    docs/             design.md, review.md
+    tests/            pytest; cases/ (own inputs), faults/ (patches)
+    tools/            sizing and study scripts, and the kit's KLayout LVS runner
+    doc/              design.md, design_review.rst (the review table)

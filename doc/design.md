@@ -1,0 +1,387 @@
+# Design notes
+
+Decisions that the specification does not fix, with their reasons and the runs behind
+their figures. The plan these start from is the project's architecture document; a change
+to it is written here.
+
+## master_array: the master segment DAC's unit array
+
+### Unit sizing
+
+Choice: **unit W/L = 5/10 um** (one finger sg13_hv_nmos, WL = 50 um2), **V_hold = 0.5 V**.
+
+#### Kit mismatch, as the files apply it
+
+`cornerMOShv.lib` has sections `mos_tt`, `mos_ss`, `mos_ff`, `mos_sf`, `mos_fs` (no mismatch) and
+`mos_<corner>_mismatch`, which include `sg13g2_moshv_mismatch.lib` (coefficients) and
+`sg13g2_moshv_mod_mismatch.lib` (the `sg13_hv_nmos` subcircuit). Every instance draws
+`delvto = agauss(0, delvto_mm/sqrt(m*l*w*1e12))`, `factuo = agauss(1, factuo_mm/sqrt(m*l*w*1e12))`,
+`w = agauss(w, dw_mm)`, `l = agauss(l, dl_mm)` (one-sigma values; `mm_ok=1` by default). Mismatch is
+on when a run loads a `_mismatch` section; the draw follows `.option seed=N` (signoff writes this
+line itself; our own runs did the same). For sg13_hv_nmos: delvto_mm = 0.007, factuo_mm = 0.005,
+dw_mm = dl_mm = 3e-9. So the plan's sigma(VT) = 7 mV um/sqrt(WL) and sigma(beta) = 0.5 % um/sqrt(WL)
+hold, and the files add a width and a length sigma of 3 nm per device that are not scaled by
+area (0.06 % and 0.03 % at 5/10). loris/model/mismatch.py reads these numbers from the two files
+and fails if either file is missing or does not match this form.
+
+#### Candidates
+
+The run: `python3 tools/sizing/unit_char.py` (2026-12-22). For each corner it runs one ngspice 45 deck with
+`.lib cornerMOShv.lib mos_<p>`, one thread. For each candidate the deck holds a servo copy, with its
+drain held at 1.0 V and a current source plus a CCCS on the gate so that I = I_m (read at `.op`: VGS and
+PSP's vth, vgt, gm), and a copy on the same gate whose drain is swept from 0 to 1.0 V in 1 mV
+steps. The knee is the drain voltage at which the current is 1 % below its value at 1.0 V.
+sigma is `unit_sigma_pct` with the tt gm/Id, and g1:R is `ratio_sigma_pct(1, ...)`, that is group 1
+against the four-unit replica. The worst knee is the highest at 3.584 uA (1.12 x I_m) over
+tt 27 C, ss/sf/ff 125 C and ss/ff/fs -40 C. It is at ss 125 C for L = 8 um and longer, and at
+ff -40 C for the three shorter devices.
+
+| W/L um | VGS V (tt) | Vov V (tt) | gm/Id 1/V (tt) | knee V (tt) | worst knee V (corner) | sigma(I)/I % | g1:R % |
+|---|---|---|---|---|---|---|---|
+| 10/4.5 | 0.744 | 0.177 | 9.49 | 0.620 | 0.659 (ff -40 C) | 0.996 | 1.113 |
+| 8/5.5 | 0.790 | 0.226 | 8.07 | 0.536 | 0.574 (ff -40 C) | 0.858 | 0.959 |
+| 7/6.5 | 0.829 | 0.266 | 7.17 | 0.469 | 0.503 (ff -40 C) | 0.750 | 0.839 |
+| 6/8 | 0.884 | 0.322 | 6.19 | 0.404 | 0.423 (ss 125 C) | 0.633 | 0.707 |
+| 5/8 | 0.915 | 0.354 | 5.74 | 0.409 | 0.443 (ss 125 C) | 0.644 | 0.720 |
+| 5/9 | 0.936 | 0.375 | 5.47 | 0.391 | 0.444 (ss 125 C) | 0.580 | 0.648 |
+| 4.5/10 | 0.977 | 0.417 | 5.00 | 0.391 | 0.465 (ss 125 C) | 0.532 | 0.595 |
+| **5/10** | 0.956 | 0.396 | 5.23 | 0.382 | 0.449 (ss 125 C) | 0.527 | 0.589 |
+| 4/10 | 1.002 | 0.442 | 4.76 | 0.402 | 0.484 (ss 125 C) | 0.539 | 0.602 |
+| 4/12 | 1.042 | 0.483 | 4.40 | 0.404 | 0.504 (ss 125 C) | 0.457 | 0.511 |
+| 3.5/13 | 1.095 | 0.535 | 4.01 | 0.427 | 0.543 (ss 125 C) | 0.432 | 0.483 |
+| 3/15 | 1.176 | 0.617 | 3.51 | 0.466 | 0.607 (ss 125 C) | 0.387 | 0.433 |
+| 2.5/18 | 1.293 | 0.734 | 2.97 | 0.530 | 0.702 (ss 125 C) | 0.341 | 0.381 |
+
+Vov is PSP's vgt, the tt VT is 0.56 V, and the table is at 3.2 uA unless it says otherwise. Short
+devices have a high 1 % knee even though their vdss is low (10/4.5: vdss 0.19 V), because their
+current keeps rising with drain voltage up to 1.0 V. Long devices have a high knee because their
+Vov is large.
+The knee is lowest near L = 8 to 10 um.
+
+#### V_hold
+
+Going down from IOUT (1.65 V) come the sign switch, the leg switch and the ladder leg, all
+saturated. Then comes the ladder input node, near 0.7 V at tt with W = 64 (the plan's probe). The
+master switch pair sits below it and works as the unit's cascode; the unit has no cascode of its
+own. A group-64 switch of 128/0.5 um (ng = 16) has PSP vdss = 0.150 V at tt (204.8 uA) and 0.191 V at
+ss or sf 125 C (229.4 uA). The run was `python3 tools/sizing/switch_estimate.py`: a servo-fed switch with its source at 0.5 V (an estimate for the headroom, not the switch's design).
+With V_hold = 0.5 V the switch keeps 0.2 V at tt, and the unit's margin is 0.118 V at tt. At ss 125 C
+the margin is 0.066 V at 3.2 uA (bench) and 0.051 V at 3.58 uA (table). 0.5 V splits the room
+between the two devices. The unit's worst knee (0.449 V) is below it at every corner, and the
+switch still has its vdss plus about 50 mV at tt. At 0.5 V the unit's gds/Id is 2.2 %/V (tt), so
+10 mV between two groups' drains gives a 0.02 % ratio error.
+
+#### Choice, and the row-5 terms of the unit
+
+5/10 has the lowest sigma of the candidates whose worst knee is at or below 0.45 V. Compared with
+the first cut 5/9 it gives -9 % sigma, a knee +5 mV higher and 11 % more gate area. Row 5 at code 31
+(group 1, step 1/31.5 = 3.17 %) fails in 0.3 % of samples if the total sigma is 1.07 %. Unit terms
+at tt, 3.2 uA, VDS = 0.5 V (gm/Id 5.22): group-1 unit 0.526 %, four-unit replica 0.263 %, ratio
+g1:R 0.588 % (plan: 0.7 % and 0.35 %). With the mirror at 0.3 %, that leaves sqrt(1.07^2 - 0.588^2 -
+0.3^2) = 0.84 % for the ladder at W = 1 and the rest. With 5/9 it would leave 0.80 %.
+
+#### Bench and Monte Carlo check
+
+benches/array.sp drives the cell through its ports and runs one DC sweep (181 points):
+every group drain held at 0.5 V, the replica R fed by a bench servo (I(DR) = 4 I_m, DR at
+0.5 V), so VGM is set as the reference loop would set it. It prints each group's error
+against k/4 I(R), the worst of them, group 1's error (for Monte Carlo), the saturation margin
+and V(VGM). Its rows in signoff/decoder.toml: array_ratio (at most 0.2 %, 1/16 of a segment
+step), array_sat_margin (at least 50 mV) at the seven locked corners, and array_mc_g1_r
+(sigma over 40 fixed-seed samples at tt, at most 0.75 %).
+
+On the extracted cell (run: `signoff sim signoff/decoder.toml array --corner tt`, 2026-12-22):
+
+| figure | tt, no mismatch | 40 samples at tt |
+|---|---|---|
+| worst ratio error | 0.0075 % (group 64) | 0.21 % to 1.59 % |
+| group 1 against R | 0.0007 % | sigma 0.574 % |
+| group 64 against R | -0.0075 % | sigma 0.316 % |
+| saturation margin | 0.114 V | 0.113 to 0.114 V |
+| V(VGM) | 0.957 V | |
+
+Monte Carlo against the Pelgrom hand figure (loris/model/mismatch.py, gm/Id 5.22 at 0.5 V):
+
+| figure | MC sigma, 40 seeds (extracted) | hand | MC / hand |
+|---|---|---|---|
+| group 1 : R | 0.574 % | 0.588 % | 0.98 |
+| group 64 : R | 0.316 % | 0.271 % | 1.17 |
+
+Both agree within 30 %; a 40-sample sigma is itself uncertain by about 11 %. The corners'
+figures on the extracted cell are in the corners table below.
+
+One bench run (187 devices, 181 points, one thread) takes about 1.1 s of ngspice; the
+whole `signoff sim ... array --corner tt` with the extraction and 40 samples took 2 min 15 s
+on 8 cores.
+
+
+### Corners (run: `signoff run signoff/decoder.toml --only spec -v`, 2026-12-22; extracted cell)
+| corner | worst ratio error % | saturation margin V |
+|---|---|---|
+| tt | 0.0075 | 0.114 |
+| ss_resbcs_3v0_m40 | 0.0069 | 0.134 |
+| ss_resbcs_3v0_125 | 0.0130 | 0.061 |
+| ff_resbcs_3v6_m40 | 0.0069 | 0.136 |
+| ff_reswcs_3v6_125 | 0.0113 | 0.072 |
+| sf_resbcs_3v0_125 | 0.0125 | 0.064 |
+| fs_3v6_m40 | 0.0069 | 0.135 |
+
+The bench holds I_m at 3.2 uA at every corner. With bcs rppd the reference loop will set up to
+1.12 I_m; at that current the sizing table gives the unit 0.051 V of margin at ss 125 C (a
+schematic figure, tools/sizing/unit_char.py), not yet a bench figure on the extracted cell.
+Whether 0.5 V is what the master switch leaves the units at the hot slow corners stays open
+until the ladder and the switches exist.
+
+### Pattern (architecture, section 1.2; design review, finding 2)
+15 x 9 slots generated by `loris.array.centrosymmetric_pattern` in cells/master_array.py:
+group 1 on the centre slot; the four-unit replica R, group 2 and group 4 on the innermost
+point-symmetric pairs (sorted by distance from the centre, so the reference and the groups
+of the lowest segments sit where gradients move them least); the two dummy pairs on the
+four corners; groups 8, 16, 32 and 64 share the other 60 pairs, each pair going to the
+group furthest behind its share, so every spread group has about the same mean distance
+from the centre (a radial, quadratic gradient then moves their ratios little). Every group
+is point-symmetric, so every centroid lies exactly on the centre, and any swap of two
+units of different groups moves a centroid by at least pitch/64 (0.17 um in x). One ring
+of dummy units surrounds the 15 x 9 slots (17 x 11 = 187 devices).
+
+        d 32 64 64 64 64 64 64 32 16 64 32 16 64  d
+       32 64 64 32 64 32 32  8 64 64 32 64 16 32 64
+       16 64 64 64 64 32 32  4 64 64 32 32  8 32 64
+        8 32 64 64 16 16  2  R  4 64 64  8 32 64 64
+       64 64 16 16 64 64  R  1  R 64 64 16 16 64 64
+       64 64 32  8 64 64  4  R  2 16 16 64 64 32  8
+       64 32  8 32 32 64 64  4 32 32 64 64 64 64 16
+       64 32 16 64 32 64 64  8 32 32 64 32 64 64 32
+        d 64 16 32 64 16 32 64 64 64 64 64 64 32  d
+
+### Drawing
+- Unit: the kit's nmosHV PCell, one finger, W/L from cells/master_array.py (see the
+  sizing section). Gate contacted on a poly tab below the channel (Cnt.e keeps the
+  contact 0.33 um from Activ).
+- Below every row: a channel of Metal2 tracks (one per net the row's units need, left-edge
+  assignment in loris/router.py) and a p+ substrate-tie strip. Units send Metal1 stubs
+  down: gate to the VGM track, drain to its group's track, source to the tie strip.
+  Dummies send all three to the tie strip (VSS). No routed shape crosses a gate.
+- The tie strips keep every N+ Activ within LU.b (20 um) of a substrate tie ("SG13G2
+  Layout Rules", section 7.2.2) and end on the guard ring's sides.
+- Tracks leave on the left, across the ring, to one vertical Metal3 trunk per net; each
+  trunk carries its net's label and pin (Metal3). VSS is labelled on the ring's Metal1.
+- One ThickGateOx region covers the array and its ring.
+- The unit has no cascode of its own: the master switch pair above it runs saturated and
+  is the cascode (architecture, section 1.6; design review, finding 7).
+
+### Figures (run: `signoff run signoff/decoder.toml -v`, 2026-12-22, this machine)
+| figure | value |
+|---|---|
+| devices (LVS) | 187 (131 active, 56 dummies), 10 ports |
+| area (master_array.area_um2) | 27,178 um2 |
+| slot pitch | 11.68 um x 11.655 um (136.1 um2 a slot) |
+| wiring (master_array.wiring_fF) | 2,119 fF, 2,034 extracted resistors |
+
+### Times (the same run; 8-core machine, signoff's runs sharing the cores)
+| step | seconds |
+|---|---|
+| build (`make`: GDS, SPICE, intent) | 1 |
+| own checks (`make check`) | under 1 |
+| the kit's KLayout LVS (`make lvs-klayout`) | 4 |
+| DRC (the kit's KLayout deck, no density) | 6 |
+| LVS (Magic and Netgen) | 1 (after extraction) |
+| extraction with "rc" (pex) | 123 |
+| spec: the array bench at 7 corners and 40 samples | 133 (runs alongside pex) |
+| whole `signoff run` | 135 |
+
+The decoder's CI budget starts from these: extraction of 187 devices with "rc" costs about
+two minutes, one array-bench point about 6 ms of ngspice. The decoder (about 700 devices) is
+to be timed when its first extracted netlist exists (design review, finding 8).
+
+## mirror_cascode: the reference loop's 4:1 mirror
+
+The replica R (four master units, 12.8 uA at tt) draws the mirror's input current; the
+mirror's output carries a quarter of it into R_R, whose top (X) the loop holds at V_REF.
+V_REF is 1.2 V, the first-cut value of the bench's ideal source, so R_R is 375 kOhm at
+typ. The mirror's ratio error is a gain error of every code: 0.05 % is 1/64 step at the
+top of a segment. Its change with VDD adds to row 4.
+
+### Circuit
+
+| device | units | W/L um | source | gate | drain | bulk |
+|---|---|---|---|---|---|---|
+| M1, input bottom | 4 | 20/10 | VDD | NA | NA | VDD |
+| M2, output bottom | 1 | 20/10 | VDD | NA | NB | VDD |
+| M3, input top | 4 | 20/5 | NA | IN | IN | NA |
+| M4, output top | 1 | 20/5 | NB | IN | OUT | NB |
+
+mirror_wilson has the same devices, with the output bottom device as the diode: M1 (VDD,
+NY, NX), M2 (VDD, NY, NY), M4 input top (NX, IN, IN), M3 output top (NY, IN, OUT).
+
+The top devices sit in NWells of their own, tied to their sources. With their bulk on VDD
+their VT rises by about 0.4 V (1.13 V against 0.69 V at tt, 10/10 um units) and the input
+node falls to 0 V at ss, -40 C, 3.0 V, where the replica's always-on device needs about
+0.75 V. The bottom units have 200 um2 each for the ratio's spread (0.20 %). The top units
+are 20/5 um for a low VSG; their mismatch only moves the bottom drains apart, which
+gives 0.0001 % of spread.
+
+### Study
+
+Figures at the operating point (output at 1.2 V, 12.8 uA in), at tt unless the column
+says otherwise. Hand figures are from `python3 -m loris.model mirror`, schematic figures
+from `python3 tools/sizing/mirror_study.py` (both 2026-12-22, kit PSP models).
+
+| mirror | systematic error % | change, 3.0 to 3.6 V % | sigma % (hand; 40 copies) | R_out GOhm | V(IN) at ss, -40 C, 3.0 V | 1 % knee V | AC transfer |
+|---|---|---|---|---|---|---|---|
+| simple | +0.170 (+0.114 to +0.237 over the corners) | 0.063 | 0.202; 0.196 | 0.30 | 1.914 | above 2.8 | flat, -3 dB at 5.6 MHz |
+| cascode | +0.00002 | 0.00008 | 0.202; 0.202 | 328 | 0.927 | 3.02 | flat, -3 dB at 4.5 MHz |
+| Wilson | +0.00002 | 0.00008 | 0.202; 0.174 | 328 | 0.927 | 2.30 | peaks 65 to 112 times near 10 MHz |
+
+The cascode is chosen for the reference loop. It has the Wilson's static error and spread,
+keeps its output current 0.7 V further up, and has no resonance inside the loop. The
+Wilson's internal feedback loop is poorly damped with these device sizes. The simple
+mirror is 0.11 to 0.24 % off (0.035 to 0.075 step at code 31), and its supply term takes a
+fifth of row 4.
+
+The hand model works from the units' operating points at each corner
+(loris/model/data/mirror_units.csv, written by `python3 tools/sizing/mirror_units.py`).
+The systematic error is the integral of gds/Id over the drain-voltage difference of the
+bottom pair, which the cascode reduces by its output device's gm/gds. At tt the hand and
+the schematic agree as follows: simple error 0.1709 % against 0.1697 %, supply change
+0.0636 % against 0.0634 %, cascode R_out 328 GOhm against 328 GOhm, cascode error
++0.00002 % against +0.0000225 %, and sigma 0.202 % against 0.202 % over 40 copies.
+`tests/test_model_mirror.py` repeats this comparison at tt in every test run. The
+hand compliance is the saturation edge (2.85 V cascode, 2.11 V Wilson), which lies below
+the simulated 1 % knee, as it should.
+
+### Bench and rows
+
+benches/mirror.sp drives mirror_cascode with an ideal input current and holds its output,
+in four DC sweeps and one operating point: the error at the operating point, the output
+swept from 0.5 V to VDD - 0.1 V (the 1 % knee) and from 0.5 V to 1.5 V (the window), the
+input current swept from 1 uA to 20 uA (worst error, and V(IN) at 14.4 uA, which is
+4 I_REF at bcs, -40 C), and VDD at 3.0 V and 3.6 V.
+
+| row | figure | limit | reason |
+|---|---|---|---|
+| mirror_error | err_abs_pct | at most 0.05 % | 1/64 step at the top of a segment |
+| mirror_window | err_window_pct | at most 0.05 % | the same, with the output from 0.5 V to 1.5 V |
+| mirror_input_range | err_iin_pct | at most 0.05 % | the same, from 1 uA to 20 uA in |
+| mirror_supply | supply_change_pct | at most 0.03 % | a tenth of row 4 |
+| mirror_headroom | vin_v | at least 0.8 V | the replica's always-on device above the 0.56 V unit drains |
+| mirror_knee | out_knee_v | at least 1.5 V | R_R's top at 1.2 V, with 0.3 V to spare |
+| mirror_mc | err_pct, 40 samples at tt | sigma at most 0.3 % | the mirror's share of row 5 |
+
+On the extracted cell (run: `signoff run signoff/decoder.toml -v`, 2026-12-22):
+
+| corner | error % | worst in window % | 1 to 20 uA, worst % | change, 3.0 to 3.6 V % | V(IN) at 14.4 uA V | 1 % knee V |
+|---|---|---|---|---|---|---|
+| tt | -0.0016 | 0.0017 | 0.0021 | 0.00008 | 1.375 | 3.02 |
+| ss_resbcs_3v0_m40 | -0.0019 | 0.0020 | 0.0024 | 0.00007 | 0.892 | 2.76 |
+| ss_resbcs_3v0_125 | -0.0013 | 0.0014 | 0.0018 | 0.00011 | 1.104 | 2.66 |
+| ff_resbcs_3v6_m40 | -0.0019 | 0.0020 | 0.0025 | 0.00006 | 1.719 | 3.36 |
+| ff_reswcs_3v6_125 | -0.0013 | 0.0013 | 0.0017 | 0.00010 | 1.927 | 3.26 |
+| sf_resbcs_3v0_125 | -0.0014 | 0.0014 | 0.0018 | 0.00010 | 1.272 | 2.66 |
+| fs_3v6_m40 | -0.0019 | 0.0019 | 0.0024 | 0.00007 | 1.550 | 3.36 |
+
+The sigma over 40 samples at tt is 0.204 % (hand 0.202 %). The extracted error,
+-0.0016 % at tt against +0.00002 % in the schematic, comes from the wiring; it is 1/30 of
+the row's limit. The same bench was also run outside CI at the crossings the
+specification's ranges allow (`signoff sim signoff/decoder.toml mirror --corner C --at
+vdd=3.0,3.6` for ff_reswcs_3v6_125, ss_resbcs_3v0_m40, sf_resbcs_3v0_125 and fs_3v6_m40):
+every row holds, and fast and hot at 3.0 V keeps V(IN) at 1.33 V and the knee at 2.66 V.
+The mirror has no passive part. mirror_wilson is signed off in drc, lvs and pex, but no
+bench measures its extracted netlist.
+
+### Drawing
+
+- Bottom row `d A A B A A d` (A input, B output, d dummy), 20/10 um units, so both
+  centroids sit on the row's centre. Every gap holds an n+ tie joined to the ring, and
+  each source is bridged to the tie beside it.
+- Top row: the four input units in one NWell and the output unit in another, each well
+  with a dummy at either end and ties on its own source net. Every NWell keeps 1.85 um
+  from a well of another net (NW.b1 asks 1.8 um, "SG13G2 Layout Rules", section 5.1).
+- One channel of Metal2 tracks between the rows takes Metal1 stubs from both
+  (`loris.mirrors.channel_tracks`). IN and OUT rise on Metal3 to labels and pins on the
+  top edge; VDD is labelled on the ring.
+- An n+ VDD guard ring, its NWell a band under the ring only. The cell has no substrate
+  tie inside, since it has no VSS port. The block around it must tie the substrate.
+
+| figure | mirror_cascode | mirror_wilson |
+|---|---|---|
+| size | 85.28 x 50.00 um (4,264 um2) | the same |
+| devices (LVS) | 16 (10 active, 6 dummies) | 16 |
+| wiring (CELL.wiring_fF) | 194.6 fF | 203.1 fF |
+
+## Hand model
+
+loris/model holds the decoder's hand figures. Each command prints its table, and each
+figure is compared once with a second calculation or a simulation.
+
+| command | figures | compared with | agreement |
+|---|---|---|---|
+| `python3 -m loris.model table` | y for the 128 magnitudes (Kaneko, N = 16, b = 1/2) | the A-law outputs rebuilt from the segment intervals of ITU-T Recommendation G.711 | equal for all 128 codes |
+| `python3 -m loris.model static FILE` | rows 1, 2 and 5 from the static bench's output | cases worked by hand | exact |
+| `python3 -m loris.model mirror` | the three mirrors at the locked corners | the schematic study and the extracted bench | see the mirror section |
+| `python3 -m loris.model ladder` | leg and code sigma of the M-2M ladder | 100 samples of a schematic ladder (`tools/sizing/ladder_mc.py`) | within 12 % on every leg |
+| `python3 -m loris.model budget` | row 5 per term, and the share of samples within one step | built from the figures above | |
+| `python3 -m loris.model drift` | R_R's spread over -40, 27 and 125 C | the kit's resistors in ngspice (`tools/sizing/drift_check.py`) | within 0.0002 % |
+| `python3 -m loris.model supply` | current out of VSS at full scale | a schematic probe of the whole stack (`tools/sizing/stack_probe.py`) | within 0.4 % |
+| `python3 -m loris.model headroom` | vds - vdss of every stack device | the same probe | within 40 mV or 30 % |
+
+The static bench writes its result with ngspice's `wrdata` (`wr_singlescale`,
+`wr_vecnames`): 256 rows with the columns `code` (128 B1 + magnitude; B1 = 1 steers to
+IOUTP), `ioutp`, `ioutn` (current into each output pin) and `iref` (I_REF at RREF_LO).
+Numbers are read exactly, as fractions.
+
+### Row 5
+
+| term | code 15 % | code 15 steps | code 31 % | code 31 steps |
+|---|---|---|---|---|
+| group-1 unit | 0.526 | 0.082 | 0.526 | 0.166 |
+| four-unit replica | 0.263 | 0.041 | 0.263 | 0.083 |
+| mirror ratio 4:1 | 0.202 | 0.031 | 0.202 | 0.064 |
+| ladder at W = 1 | 0.465 | 0.072 | 0.017 | 0.005 |
+| root-sum-square | 0.776 | 0.120 | 0.622 | 0.196 |
+
+Code 31 is the worst code, because group 1 is the noisiest group and a step is 1/31.5 of
+its output. The ladder term is small there: code 31 takes every leg but the termination.
+By a normal distribution, 3.3e-7 of samples fall outside one step at code 31. None of
+20,000 draws of the linear model over all 128 codes did (seed 1). The ladder devices run
+at gm/Id 29 to 31 /V at W = 1 (schematic, tt), not the 24 /V first assumed. The budget
+leaves out systematic errors, which the static bench adds.
+
+### Drift, supply and headroom
+
+R_R is 27 rppd segments of 1/49.700 um and one rhigh segment of 1/19.060 um (7.56 % rhigh),
+374.98 kOhm at typ, 27 C. Its spread over -40, 27 and 125 C is 0.38 % at typ and 0.54 % at
+bcs and wcs, against 2.89 % for all rppd. rppd's contact heads (-950 ppm/K) bring all-rppd
+R_R to -0.92 % at -40 C and +1.99 % at 125 C, against -0.96 % and +2.05 % for its body alone.
+
+| corner | I_REF uA | fixed draw uA | left of 600 uA | least stack margin mV (hand; probe) |
+|---|---|---|---|---|
+| tt | 3.200 | 422.4 | 177.6 | 156; 139 (master switch) |
+| ss_resbcs_3v0_m40 | 3.592 | 474.1 | 125.9 | 184; 166 (master switch) |
+| ss_resbcs_3v0_125 | 3.579 | 472.4 | 127.6 | 91; 91 (leg 1/2) |
+| ff_resbcs_3v6_m40 | 3.592 | 474.1 | 125.9 | 164; 146 (master switch) |
+| ff_reswcs_3v6_125 | 2.879 | 380.0 | 220.0 | 116; 99 (master switch) |
+| sf_resbcs_3v0_125 | 3.579 | 472.4 | 127.6 | 99; 99 (leg 1/2) |
+| fs_3v6_m40 | 3.188 | 420.8 | 179.2 | 172; 155 (master switch) |
+
+The fixed draw is 127 group units, 4 replica units and the R_R branch at that corner's
+I_REF. The stack is the plan's probe (biases VGL 1.72 V, VBM 1.33 V, VBL 2.13 V, 64 I_REF
+into the ladder, outputs at 1.65 V). The hand device model is fitted to the kit's PSP
+by `python3 tools/sizing/op_table.py`. Its saturation voltage runs 15 to 35 mV below
+PSP's, so hand margins are optimistic by up to 31 mV. With VBM fixed, the unit drains fall
+to 0.469 V at ss_resbcs_3v0_m40 (the unit keeps 167 mV there), so the bias generator must
+set VBM per corner. In PSP, the dump-side master switches, drained at VDD, draw up to 1.8 uA
+of substrate current (ff, -40 C, 3.6 V), which the supply model leaves out.
+
+## Ladder: rules for its issue
+
+The ladder is not built yet. When it is, it comes with two own rows of the static bench
+at every corner: code 0 within 0.25 step of y = 0.5, and code 31 within 0.25 step of
+y = 31.5. Opening leg 1/2 must fail the first, and opening the termination the second.
+Both faults move their code by 0.5 step against the ideal value, which row 1 allows, so
+they are listed misses of row 1. A schematic ladder at tt, W = 1 (`tools/sizing/ladder_mc.py`)
+moves code 31 by +0.484 step with the termination opened and code 0 by -0.484 step with
+leg 1/2 opened, both measured against the unfaulted run. The code-31 row gates only once
+the healthy decoder's code-31 error is under 0.1 step at all seven corners. Without mismatch,
+leg 1/2 runs -3.2 % at W = 1 and -5.2 % at W = 32 in the same probe, because the leg
+sources sit 90 mV apart under a common 1.24 V drain.
