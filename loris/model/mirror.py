@@ -5,11 +5,11 @@ import math
 import os
 from dataclasses import dataclass
 
-from . import files, mismatch, supply
+from . import drift, files, mismatch, supply
 
 KINDS = ("simple", "cascode", "wilson")
 RATIO = 4
-VREF = 1.2
+VREF = drift.V_REF
 TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "data", "mirror_units.csv")
 
 COLUMNS = ["corner", "role", "w_um", "l_um", "id_a", "vsg_v", "vth_v", "vdss_v", "gm_id", "gds_id"]
@@ -80,7 +80,7 @@ def read_table(path=TABLE):
             raise TableError(f"{path}: {corner} {role} has {len(ratios)} gds/Id values for {len(grid)} VSD points")
         if min(values) <= 0 or min(ratios) <= 0:
             raise TableError(f"{path}: {corner} {role} has a value that is not positive")
-        if (corner, role) in {(c, r) for c in units for r in units[c]}:
+        if role in units.get(corner, {}):
             raise TableError(f"{path}: {corner} {role} is listed twice")
         units.setdefault(corner, {})[role] = Unit(*values, grid, ratios)
     for corner, pair in units.items():
@@ -134,7 +134,7 @@ def supply_change_pct(kind, units, low=3.0, high=3.6, vout=VREF):
 
 def sigma_pct(kind, units, pmos=None):
     """Random ratio error of the mirror, in %: the bottom pair, and for the cascode and the Wilson
-    the top pair's VSG mismatch, which moves the bottom drains and is divided by the bottom's gds/Id."""
+    the top pair's VSG mismatch, which moves the bottom drains apart and acts through the bottom's gds/Id."""
     if kind not in KINDS:
         raise ValueError(f"unknown mirror {kind!r}")
     pmos = pmos or mismatch.kit_coefficients("sg13_hv_pmos")

@@ -10,12 +10,14 @@ RUN = os.path.join(ROOT, "build", "sizing", "mirror_study")
 sys.path.insert(0, ROOT)
 
 import spice  # noqa: E402
+from loris.build import load_cell  # noqa: E402
 from loris.model import supply  # noqa: E402
+from loris.model.mirror import VREF  # noqa: E402
 
 IM = 3.2e-6
-VREF = 1.2
-BOTTOM = (20, 10)
-TOP = (20, 5)
+CELL = load_cell("mirror_cascode", ROOT).DESCRIPTION
+BOTTOM = (CELL["bottom"]["w"], CELL["bottom"]["l"])
+TOP = (CELL["top"]["w"], CELL["top"]["l"])
 KINDS = ("simple", "cascode", "wilson")
 
 CORNERS = [(c.name, c.process, c.vdd, c.temp) for c in supply.load_limits()[0]]
@@ -23,7 +25,7 @@ CORNERS = [(c.name, c.process, c.vdd, c.temp) for c in supply.load_limits()[0]]
 
 def unit(name, d, g, s, b, size):
     w, l = size
-    return f"{name} {d} {g} {s} {b} sg13_hv_pmos w={w}u l={l}u ng=1 m=1"
+    return f"{name} {d} {g} {s} {b} sg13_hv_pmos w={w:g}u l={l:g}u ng=1 m=1"
 
 
 def device(prefix, units, d, g, s, b, size):
