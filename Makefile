@@ -1,16 +1,28 @@
 # loris: build the decoder's views into build/, check them, test, sign off.
-PYTHON ?= python3
 CELLS := master_array mirror_cascode mirror_wilson
 # loris.checks holds the unit arrays' invariants, so only arrays are checked
 ARRAYS := master_array
 GDS := $(CELLS:%=build/gds/%.gds)
 SRC := $(wildcard loris/*.py)
 
-.PHONY: all check test signoff lvs-klayout characterise clean
+# python: the running python3 where it has klayout and pytest, else a venv of our own
+VENV := .venv
+PYTHON ?= $(shell python3 -c "import klayout.db, pytest" >/dev/null 2>&1 && echo python3 || echo $(VENV)/bin/python)
+ifeq ($(PYTHON),$(VENV)/bin/python)
+PYTHON_DEP := $(PYTHON)
+endif
+
+.PHONY: all check test signoff lvs-klayout clean
 
 all: $(GDS)
 
-build/gds/%.gds build/spice/%.spice build/gds/%.json: cells/%.py $(SRC)
+# system site packages are kept, so a kit's klayout module is used where one is installed
+$(VENV)/bin/python:
+	python3 -m venv --system-site-packages $(VENV)
+	$@ -c "import klayout.db" >/dev/null 2>&1 || $@ -m pip install --quiet --disable-pip-version-check "klayout>=0.30"
+	$@ -c "import pytest" >/dev/null 2>&1 || $@ -m pip install --quiet --disable-pip-version-check pytest
+
+build/gds/%.gds build/spice/%.spice build/gds/%.json: cells/%.py $(SRC) | $(PYTHON_DEP)
 	$(PYTHON) -m loris.build $* build
 
 check: $(GDS)
@@ -20,20 +32,16 @@ check: $(GDS)
 
 test: all
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) check lvs-klayout
+	$(MAKE) check lvs-klayout PYTHON=$(PYTHON)
 	signoff run signoff/decoder.toml
 
 signoff: all
 	signoff run signoff/decoder.toml
 
-# The kit's KLayout LVS deck on each cell, against the loris netlist (design review, finding 9).
 lvs-klayout: $(GDS)
 	@for c in $(CELLS); do \
 	  $(PYTHON) tools/lvs_klayout.py $$c || exit 1; \
 	done
-
-characterise: all
-	@echo "characterisation benches arrive with the decoder top (signoff/pending)"; exit 1
 
 clean:
 	rm -rf build
