@@ -1,21 +1,16 @@
-"""Tests of tools/lvs_klayout.py's own parsing (deck log, report cross reference, netlist
-form) on inputs in tests/cases/lvs_klayout/. The kit's deck is not run here."""
+"""loris.lvs parsing on inputs in tests/cases/lvs_klayout/; the kit deck is not run."""
 
-import importlib.util
 import os
 import subprocess
 import sys
 
 import pytest
 
+from loris import lvs
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 CASES = os.path.join(HERE, "cases", "lvs_klayout")
-
-_spec = importlib.util.spec_from_file_location("lvs_klayout",
-                                               os.path.join(ROOT, "tools", "lvs_klayout.py"))
-T = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(T)
 
 
 def case(name):
@@ -23,19 +18,17 @@ def case(name):
         return f.read()
 
 
-# ---- deck log
-
 def test_log_match_passes():
-    assert T.read_log(os.path.join(CASES, "match_log.txt")) is True
+    assert lvs.read_log(os.path.join(CASES, "match_log.txt")) is True
 
 
 def test_log_mismatch_fails():
-    assert T.read_log(os.path.join(CASES, "mismatch_log.txt")) is False
+    assert lvs.read_log(os.path.join(CASES, "mismatch_log.txt")) is False
 
 
 def test_log_missing_fails(tmp_path):
-    with pytest.raises(T.LvsError):
-        T.read_log(str(tmp_path / "absent.log"))
+    with pytest.raises(lvs.LvsError):
+        lvs.read_log(str(tmp_path / "absent.log"))
 
 
 @pytest.mark.parametrize("text", [
@@ -49,20 +42,18 @@ def test_log_missing_fails(tmp_path):
     case("match_log.txt").replace("Netlists match.", "Netlists mat"),     # garbled verdict
 ])
 def test_log_garbled_fails(text):
-    with pytest.raises(T.LvsError):
-        T.parse_log(text)
+    with pytest.raises(lvs.LvsError):
+        lvs.parse_log(text)
 
-
-# ---- report cross reference
 
 def test_report_missing_fails(tmp_path):
-    with pytest.raises(T.LvsError):
-        T.read_xref(str(tmp_path / "absent.lvsdb"))
+    with pytest.raises(lvs.LvsError):
+        lvs.read_xref(str(tmp_path / "absent.lvsdb"))
 
 
 def test_report_garbled_fails():
-    with pytest.raises(T.LvsError):
-        T.read_xref(os.path.join(CASES, "garbled.lvsdb"))
+    with pytest.raises(lvs.LvsError):
+        lvs.read_xref(os.path.join(CASES, "garbled.lvsdb"))
 
 
 MATCH = ("tiny", "TINY", "Match", [], [], [])
@@ -72,57 +63,75 @@ SUB_OK = ("unit", "UNIT", "Match", [], [], [])
 
 
 def test_xref_all_match_passes():
-    assert T.summarize_xref([SUB_OK, MATCH], "tiny") == (True, "")
+    assert lvs.summarize_xref([SUB_OK, MATCH], "tiny") == (True, "")
 
 
 @pytest.mark.parametrize("pairs", [[NOMATCH], [SUB_OK, NOMATCH], [NOMATCH, SUB_OK],
                                    [SUB_BAD, MATCH], [MATCH, SUB_BAD]])
 def test_xref_any_unmatched_fails(pairs):
-    ok, reason = T.summarize_xref(pairs, "tiny")
+    ok, reason = lvs.summarize_xref(pairs, "tiny")
     assert not ok and "unmatched" in reason
 
 
 @pytest.mark.parametrize("pairs", [[], [SUB_OK], [(None, "TINY", "NoMatch", [], [], [])]])
 def test_xref_without_top_pair_is_unparsed(pairs):
-    with pytest.raises(T.LvsError):
-        T.summarize_xref(pairs, "tiny")
+    with pytest.raises(lvs.LvsError):
+        lvs.summarize_xref(pairs, "tiny")
 
 
 def test_decide():
-    assert T.decide(0, True, True, "")[0] == "MATCH"
-    assert T.decide(0, False, False, "x")[0] == "MISMATCH"
-    assert T.decide(0, True, False, "x")[0] == "MISMATCH"    # log and report disagree
-    assert T.decide(0, False, True, "")[0] == "MISMATCH"
-    with pytest.raises(T.LvsError):
-        T.decide(1, True, True, "")
+    assert lvs.decide(True, True, "")[0] == "MATCH"
+    assert lvs.decide(False, False, "x")[0] == "MISMATCH"
+    assert lvs.decide(True, False, "x")[0] == "MISMATCH"    # log and report disagree
+    assert lvs.decide(False, True, "")[0] == "MISMATCH"
 
 
-# ---- netlist form
+def convert(tmp_path, text):
+    spice, cdl = tmp_path / "tiny.spice", tmp_path / "tiny.cdl"
+    spice.write_text(text)
+    count = lvs.convert_netlist(str(spice), str(cdl), "tiny")
+    return cdl.read_text(), count
 
-def test_convert_x_to_m():
-    text, n = T.convert_netlist(case("tiny.spice"), "tiny")
+
+def test_convert_x_to_m(tmp_path):
+    text, n = convert(tmp_path, case("tiny.spice"))
     assert n == 2
-    assert "MU0_0 VSS VSS VSS VSS sg13_hv_nmos w=5u l=9u ng=1 m=1" in text
-    assert "MU1_0 D1 VGM VSS VSS sg13_hv_nmos w=5u l=9u ng=1 m=1" in text
+    assert "MU0_0 VSS VSS VSS VSS sg13_hv_nmos L=9U W=5U " in text
+    assert "MU1_0 D1 VGM VSS VSS sg13_hv_nmos L=9U W=5U " in text
     assert not any(l.startswith("X") for l in text.splitlines())
+
+
+def test_convert_m_scales_w(tmp_path):
+    text, _ = convert(tmp_path, case("tiny.spice").replace("l=9u ng=1 m=1", "l=9u ng=1 m=3"))
+    assert "MU0_0 VSS VSS VSS VSS sg13_hv_nmos L=9U W=15U " in text
+    assert "MU1_0 D1 VGM VSS VSS sg13_hv_nmos L=9U W=15U " in text
+
+
+def test_convert_keeps_own_subckt_calls(tmp_path):
+    top = ".subckt pair D1 VGM VSS\nXA D1 VGM VSS tiny\n.ends pair\n"
+    text, n = convert(tmp_path, case("tiny.spice") + top)
+    assert n == 2
+    assert "XA D1 VGM VSS TINY" in text
 
 
 @pytest.mark.parametrize("old,new", [
     ("sg13_hv_nmos w=5u\n", "mystery_fet w=5u\n"),       # unknown model
     ("XU0_0 VSS VSS VSS VSS", "XU0_0 VSS VSS VSS"),      # 3 nets
     (".subckt tiny", ".subckt other"),                    # no subckt for the cell
+    ("sg13_hv_nmos w=5u l=9u", "sg13_hv_nmos l=9u"),     # no w
+    ("sg13_hv_nmos w=5u\n+ l=9u ng=1 m=1", "hole"),       # call of an empty .subckt
 ])
-def test_convert_bad_netlist_fails(old, new):
+def test_convert_bad_netlist_fails(tmp_path, old, new):
     bad = case("tiny.spice").replace(old, new)
+    if "hole" in new:
+        bad += ".subckt hole A B C D\n.ends hole\n"
     assert bad != case("tiny.spice")
-    with pytest.raises(T.LvsError):
-        T.convert_netlist(bad, "tiny")
+    with pytest.raises(lvs.LvsError):
+        convert(tmp_path, bad)
 
-
-# ---- command line: no verdict without inputs
 
 def test_cli_missing_build_exits_nonzero(tmp_path):
-    p = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "lvs_klayout.py"), "tiny",
-                        "--build", str(tmp_path)], capture_output=True, text=True, timeout=60)
+    p = subprocess.run([sys.executable, "-m", "loris.lvs", "tiny", "--build", str(tmp_path)],
+                       cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert p.returncode == 2
     assert p.stdout.startswith("lvs-klayout tiny: ERROR")
