@@ -25,11 +25,10 @@ import klayout.db as db
 
 from . import devices, geom, pdk, rings, router
 
-STUB_W = 0.29       # Metal1 stub width: a Via1 pad (0.19 + 2 x V1.c1)
-TRACK_W = 0.29      # Metal2 track width: a Via1 pad
+STUB_W = TRACK_W = geom.VIA_PAD
 TRACK_PITCH = 0.60  # Mn.b 0.21 between tracks, V1.b between vias
 TRUNK_PITCH = 0.80
-VIA_END = 0.145 + 0.05  # half a via pad plus an end cap
+VIA_END = TRACK_W / 2 + 0.05  # half a via pad plus an end cap
 
 
 def centred_groups(pattern, groups, dummy):
@@ -170,8 +169,8 @@ class UnitArray:
         self.y_last = self.y_track0 - (ntr - 1) * TRACK_PITCH if ntr else -0.6
         self.y_tie_top = pdk.snap(self.y_last - VIA_END - 0.30)
         self.y_tie_bot = pdk.snap(self.y_tie_top - rings.TIE_W)
-        # next row's Activ top: pSD edge plus pSD.j1 (0.40) and margin
-        self.py = pdk.snap(w - (self.y_tie_bot - rings.PSD_ENC - 0.50))
+        # next row's Activ top: pSD edge plus pSD.j1 and margin
+        self.py = pdk.snap(w - (self.y_tie_bot - rings.PSD_ENC - pdk.RULES["pSD.j1"] - 0.10))
         check_centrable(self.d, self.px, self.py)
 
     def track_y(self, r, t):
@@ -199,7 +198,8 @@ class UnitArray:
         for r in range(self.rows):
             y0 = -r * self.py
             rings.tie_strip(cv, xl, y0 + self.y_tie_bot, xr, y0 + self.y_tie_top)
-        top_y = self.w + 0.18 + 0.55  # above the top row: gate end cap, then pSD.j1
+        # above the top row: gate end cap, pSD.j1 and margin, the ring's pSD
+        top_y = self.w + 0.18 + pdk.RULES["pSD.j1"] + 0.05 + rings.PSD_ENC
         bot_y = -(self.rows - 1) * self.py + self.y_tie_bot
         # the ring's inner edge meets the ends of the strips
         outer = rings.guard_ring(cv, xl, bot_y, xr, top_y, supply=self.vss)

@@ -25,12 +25,7 @@ DEVICES = {
     "ntap1": ("ntap1", None),
 }
 
-# The PCells' smallest W and L in um (the kit's tech parameters nmosHV_minW and friends);
-# below them the PCell silently draws the minimum instead.
-MIN_SIZE = {
-    "sg13_hv_nmos": (0.30, 0.45),
-    "sg13_hv_pmos": (0.30, 0.40),
-}
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 _LIB = None
 
@@ -102,11 +97,28 @@ def pcell(layout, device, kit=pdk.KIT, **params):
     return cell
 
 
+def from_um(text):
+    """A length from the kit's string form ('0.30u') in um."""
+    try:
+        if text.endswith("u"):
+            return float(text[:-1])
+    except (AttributeError, ValueError):
+        pass
+    raise pdk.KitError(f"{text!r} is no length in um")
+
+
+def min_size(device):
+    """The PCell's smallest W and L in um (nmosHV_minW and friends in the kit's technology
+    file); below them the PCell silently draws the minimum instead."""
+    name = DEVICES[device][0]
+    return from_um(pdk.param(name + "_minW")), from_um(pdk.param(name + "_minL"))
+
+
 def check_size(device, w, l):
     """Refuse a MOS W/L that the kit's PCell would not draw as asked."""
-    if device not in MIN_SIZE:
-        raise ValueError(f"unknown device {device!r}: loris sizes {', '.join(sorted(MIN_SIZE))}")
-    wmin, lmin = MIN_SIZE[device]
+    if device not in MOS:
+        raise ValueError(f"unknown device {device!r}: loris sizes {', '.join(MOS)}")
+    wmin, lmin = min_size(device)
     if not (pdk.on_grid(w) and pdk.on_grid(l)):
         raise ValueError(f"W/L = {w}/{l} um is off the {pdk.GRID} um grid")
     if w < wmin - 1e-9 or l < lmin - 1e-9:

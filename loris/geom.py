@@ -8,8 +8,12 @@ from . import pdk
 
 
 def dbu(value):
-    """um -> database units (1 nm), on the 5 nm drawing grid."""
+    """um -> database units (1 nm), on the drawing grid."""
     return int(round(pdk.snap(value) / pdk.DBU))
+
+
+# Metal1 stub or Metal2 track as wide as a Via1 pad
+VIA_PAD = pdk.snap(pdk.RULES["V1.a"] + 2 * pdk.RULES["V1.c1"])
 
 
 class Canvas:
@@ -39,12 +43,13 @@ class Canvas:
 
     def via(self, lower, x, y):
         """A single via from `lower` metal to the one above, centred at (x, y), with
-        both metals' pads (rules V1.a, V1.c1, Mn.c1 of the layout rules)."""
+        both metals' pads."""
         upper = {"Metal1": "Metal2", "Metal2": "Metal3"}[lower]
         cut = pdk.VIA_BELOW[upper]
-        h = pdk.RULES["V1.a"] / 2
+        rule = "V1." if cut == "Via1" else "Vn."
+        h = pdk.RULES[rule + "a"] / 2
         self.box(cut, x - h, y - h, x + h, y + h)
-        e = h + pdk.RULES["V1.c1"]
+        e = h + pdk.RULES[rule + "c1"]
         self.box(lower, x - e, y - e, x + e, y + e)
         self.box(upper, x - e, y - e, x + e, y + e)
 

@@ -16,9 +16,9 @@ NAMES = {
 }
 INPUT, OUTPUT, DUMMY = "A", "B", "d"
 
-STUB_W = 0.29         # Metal1 stub: a Via1 pad
+STUB_W = geom.VIA_PAD
 TRACK_PITCH = 0.60
-VIA_END = 0.195       # half a via pad and an end cap
+VIA_END = STUB_W / 2 + 0.05  # half a via pad and an end cap
 SPINE_SPACE = 0.75    # unit Activ to its row's tie spine: room for a dummy's gate contact
 RING_SPACE = 0.60     # ring to the nearest tie of its own net (pSD.b between p+ ties)
 GROUP_SPACE = 0.60    # tie to tie between the top groups where they share the substrate
@@ -135,7 +135,7 @@ class Row:
         t1, t2 = self.gap_kind["tooth"]
         self.width = pdk.snap(len(slots) * self.pitch + t2 - t1)
         self.xd = pdk.snap(self.aw - 0.15)
-        xg = min(pdk.snap(0.34 + l / 2), pdk.snap(self.xd - 0.47))
+        xg = min(pdk.snap(0.34 + l / 2), pdk.snap(self.xd - STUB_W - pdk.RULES["M1.b"]))
         lo = 0.14
         if self.source_pins:
             edge = t2 if self.tied else UNTIED["stub"][1]

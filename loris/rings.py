@@ -8,12 +8,11 @@ LU.d1 beyond a contact (layout rules, section 7.2.2).
 
 from . import pdk
 
-TIE_W = 0.36      # tie Activ width: Cont 0.16 with Cnt.c 0.07 and margin
+# tie Activ width: a contact with Cnt.c and 30 nm margin on both sides
+TIE_W = pdk.snap(pdk.RULES["Cnt.a"] + 2 * (pdk.RULES["Cnt.c"] + 0.03))
 PSD_ENC = 0.10    # pSD over tie Activ (pSD.c1 needs 0.03)
 CONT_PITCH = 0.50  # along a tie; Cnt.b 0.18 between contacts
-
-
-NW_ENC = 0.62     # NWell over an n+ tie (NW.e1, inside ThickGateOx; NW.e needs 0.24)
+NW_ENC = pdk.RULES["NW.e1"]  # NWell over an n+ tie inside ThickGateOx
 KINDS = ("ptap", "ntap")
 WELLS = ("cover", "band")
 
@@ -32,7 +31,7 @@ def tie_strip(cv, x1, y1, x2, y2, kind="ptap"):
         cv.box("pSD", x1 - e, y1 - e, x2 + e, y2 + e)
     horizontal = (x2 - x1) >= (y2 - y1)
     length = (x2 - x1) if horizontal else (y2 - y1)
-    c0 = 0.18  # first contact centre from the end: Cnt.c 0.07 + half a contact + margin
+    c0 = TIE_W / 2  # first contact as far from the end as from the sides
     n = max(1, int((length - 2 * c0) // CONT_PITCH) + 1)
     step = (length - 2 * c0) / (n - 1) if n > 1 else 0.0
     for i in range(n):
