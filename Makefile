@@ -40,7 +40,7 @@ signoff: all
 
 lvs-klayout: $(GDS)
 	@for c in $(CELLS); do \
-	  $(PYTHON) tools/lvs_klayout.py $$c || exit 1; \
+	  $(PYTHON) -m loris.lvs $$c || exit 1; \
 	done
 
 clean:

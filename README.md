@@ -11,16 +11,20 @@ IHP SG13G2 kit. What is built and what is still open is listed in `signoff/pendi
 ## Two commands
 
     make          # builds every cell's views into build/ (GDS, SPICE, intent for the checks)
-    make test     # pytest, make check, make lvs-klayout, then signoff run signoff/decoder.toml
+    make test     # the tests, then the sign-off
 
-`make check` runs loris's own layout invariants on the built unit arrays; `make lvs-klayout`
-runs the kit's KLayout LVS deck on each cell against its loris netlist. The hand model prints
-its figures with `python3 -m loris.model COMMAND` (table, static, mirror, ladder, budget,
-drift, supply, headroom).
+`make test` runs, in this order: pytest on tests/, `make check` (loris's own layout invariants
+on the built unit arrays), `make lvs-klayout` (the kit's KLayout LVS deck on each cell against
+its loris netlist) and `signoff run signoff/decoder.toml`. Where the running `python3` lacks
+the `klayout` module or pytest, `make` first makes a venv of its own in .venv (with the
+system's site packages, so an installed klayout is used) and runs every target with it. The
+hand model prints its figures with `python3 -m loris.model COMMAND` (table, static, mirror,
+ladder, budget, drift, supply, headroom).
 
 ## Tools the project needs
 
-- Python 3.11 or newer with `klayout` (0.30), `psutil` and `pytest` (`.ci/run` installs them).
+- Python 3.11 or newer with `venv`, or with `klayout` (0.30) and `pytest` (`make` installs them
+  into .venv where they are missing; `.ci/run` installs python3-venv where it is missing).
 - The ihp-sg13g2 kit under `$PDK_ROOT`, ngspice, Magic, Netgen and KLayout.
 - `signoff`, the sign-off command installed on the machine: `signoff run signoff/decoder.toml`
   judges what `make` built (the kit's KLayout DRC deck, LVS by Magic and Netgen, extraction,
@@ -30,10 +34,10 @@ drift, supply, headroom).
 
 ## Layout
 
-    loris/            the library (pdk, devices, geom, array, mirrors, rings, router, build, checks/, model/)
+    loris/            the library (pdk, devices, geom, patterns, array, mirrors, rings, router, lvs, build, checks/, model/)
     cells/            one description per cell
     benches/          ngspice decks
     signoff/          decoder.toml, the locked decoder.limits.toml, pending
     tests/            pytest; cases/ (own inputs), faults/ (patches)
-    tools/            sizing and study scripts, and the kit's KLayout LVS runner
+    tools/sizing/     sizing and study scripts
     doc/              design.md, design_review.rst (the review table)
