@@ -132,11 +132,13 @@ class UnitArray:
         self.slots += [[dm] * cols for _ in range(nd)]
         self.rows, self.cols = len(self.slots), cols
         self.gap = desc.get("gap", 1.0)
-        # unit geometry in the PCell's frame (Activ from (0, 0) to (l + 0.68, w))
-        self.xs = 0.15                   # source Metal1 centre
-        self.xd = pdk.snap(self.l + 0.53)  # drain Metal1 centre
-        self.xg = pdk.snap(0.34 + self.l / 2)
-        self.act_w = pdk.snap(self.l + 0.68)
+        # unit geometry in the PCell's frame, Activ from (0, 0)
+        unit = devices.outline(desc["device"], self.w, self.l)
+        self.xs = pdk.snap(unit.source.center().x)
+        self.xd = pdk.snap(unit.drain.center().x)
+        self.xg = pdk.snap(unit.gate.center().x)
+        self.act_w = pdk.snap(unit.activ.width())
+        self.poly_bottom, self.poly_top = pdk.snap(unit.gate.bottom), pdk.snap(unit.gate.top)
         self.px = pdk.snap(self.act_w + self.gap)
         self.xl = -self.gap / 2 - 0.2  # left end of the tie strips, the ring's inner edge
         self.net_of = {k: g["net"] for k, g in desc["groups"].items()}
@@ -199,7 +201,7 @@ class UnitArray:
             y0 = -r * self.py
             rings.tie_strip(cv, xl, y0 + self.y_tie_bot, xr, y0 + self.y_tie_top)
         # above the top row: gate end cap, pSD.j1 and margin, the ring's pSD
-        top_y = self.w + 0.18 + pdk.RULES["pSD.j1"] + 0.05 + rings.PSD_ENC
+        top_y = self.poly_top + pdk.RULES["pSD.j1"] + 0.05 + rings.PSD_ENC
         bot_y = -(self.rows - 1) * self.py + self.y_tie_bot
         # the ring's inner edge meets the ends of the strips
         outer = rings.guard_ring(cv, xl, bot_y, xr, top_y, supply=self.vss)
@@ -212,7 +214,7 @@ class UnitArray:
     def _unit_wiring(self, cv, r, c, tok, x0, y0):
         """Gate contact and the three Metal1 stubs of one unit."""
         xg = x0 + self.xg
-        cv.box("GatPoly", xg - 0.2, y0 - 0.6, xg + 0.2, y0 - 0.18)
+        cv.box("GatPoly", xg - 0.2, y0 - 0.6, xg + 0.2, y0 + self.poly_bottom)
         cv.contact(xg, y0 - 0.41)
         tie = y0 + self.y_tie_top - 0.1  # into the strip's Metal1
         h = STUB_W / 2

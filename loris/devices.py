@@ -7,6 +7,8 @@ before the library is imported. Parameters are given as strings, as the kit expe
 """
 
 import atexit
+import collections
+import functools
 import os
 import shutil
 import sys
@@ -95,6 +97,28 @@ def pcell(layout, device, kit=pdk.KIT, **params):
     if cell is None:
         raise RuntimeError(f"SG13_dev did not draw {name} with {sparams}")
     return cell
+
+
+Outline = collections.namedtuple("Outline", "activ gate source drain")
+
+
+@functools.cache
+def outline(device, w, l):
+    """Activ, gate poly and the source (left) and drain (right) Metal1 pins of the
+    one-finger PCell variant, as boxes in um in its own frame, read from the variant."""
+    layout = db.Layout()
+    layout.dbu = pdk.DBU
+    cell = pcell(layout, device, w=w, l=l, ng="1")
+
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*pdk.LAYERS[name])))
+
+    pins = sorted((p.bbox().to_dtype(pdk.DBU) for p in region("Metal1").merged().each()),
+                  key=lambda box: box.left)
+    if len(pins) != 2:
+        raise RuntimeError(f"{DEVICES[device][0]} drew {len(pins)} Metal1 pins, not a source and a drain")
+    return Outline(region("Activ").bbox().to_dtype(pdk.DBU), region("GatPoly").bbox().to_dtype(pdk.DBU),
+                   *pins)
 
 
 def from_um(text):

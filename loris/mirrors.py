@@ -32,7 +32,7 @@ WELL_SPACE = pdk.snap(pdk.RULES["NW.e1"] * 2 + pdk.RULES["NW.b1"] + 0.05)
 # tie on the units' source net, and each source is bridged to it. An untied gap (sources
 # not on the tie's net) holds the tie further left and a Metal1 collector on the source.
 TIED = {"gap": 1.0, "tooth": (-0.68, -0.32)}
-UNTIED = {"gap": 1.35, "tooth": (-1.0, -0.64), "collector": (-0.40, 0.23), "stub": (-0.40, -0.11)}
+UNTIED = {"gap": 1.35, "tooth": (-1.0, -0.64), "collector": -0.40, "stub": (-0.40, -0.11)}
 
 
 def channel_tracks(lower, upper, exits, min_gap=1.0):
@@ -119,7 +119,7 @@ class Row:
     Slots are dicts with the nets d, g, s (None for a dummy). facing is "up" when the
     channel lies above the row. Ties sit in every gap and join the spine."""
 
-    def __init__(self, slots, w, l, tie_net, facing, own_spine, tie_kind):
+    def __init__(self, slots, device, w, l, tie_net, facing, own_spine, tie_kind):
         self.slots = slots
         self.w, self.l = w, l
         self.tie_net = tie_net
@@ -129,13 +129,16 @@ class Row:
         actives = [s for s in slots if s is not None]
         self.tied = all(s["s"] == tie_net for s in actives)
         self.gap_kind = TIED if self.tied else UNTIED
-        self.aw = pdk.snap(l + 0.68)
+        unit = devices.outline(device, w, l)
+        self.aw = pdk.snap(unit.activ.width())
+        self.source_right, self.drain_left = pdk.snap(unit.source.right), pdk.snap(unit.drain.left)
+        self.poly_bottom, self.poly_top = pdk.snap(unit.gate.bottom), pdk.snap(unit.gate.top)
         self.pitch = pdk.snap(self.aw + self.gap_kind["gap"])
         self.source_pins = facing == "down"
         t1, t2 = self.gap_kind["tooth"]
         self.width = pdk.snap(len(slots) * self.pitch + t2 - t1)
-        self.xd = pdk.snap(self.aw - 0.15)
-        xg = min(pdk.snap(0.34 + l / 2), pdk.snap(self.xd - STUB_W - pdk.RULES["M1.b"]))
+        self.xd = pdk.snap(unit.drain.center().x)
+        xg = min(pdk.snap(unit.gate.center().x), pdk.snap(self.xd - STUB_W - pdk.RULES["M1.b"]))
         lo = 0.14
         if self.source_pins:
             edge = t2 if self.tied else UNTIED["stub"][1]
@@ -188,21 +191,18 @@ class Row:
         return [(pdk.snap(x), net, hw, pdk.snap(y)) for x, net, hw, y in out]
 
     def draw(self, cv, top, unit):
-        y0, w, aw = self.y0, self.w, self.aw
+        y0, w = self.y0, self.w
         t1, t2 = self.gap_kind["tooth"]
         up = self.facing == "up"
         for k, s in enumerate(self.slots):
             u = self.u(k)
             top.insert(db.CellInstArray(unit.cell_index(), db.Trans(geom.dbu(u), geom.dbu(y0))))
-            if s is None or self.tied:
-                cv.box("Metal1", u + t1, y0, u + 0.23, y0 + w)
-            else:
-                c1, c2 = UNTIED["collector"]
-                cv.box("Metal1", u + c1, y0, u + c2, y0 + w)
+            left = t1 if s is None or self.tied else UNTIED["collector"]
+            cv.box("Metal1", u + left, y0, u + self.source_right, y0 + w)
             xg = u + self.xg
             if s is None:
                 # dummy: drain to the next tie, gate contacted on the spine side
-                cv.box("Metal1", u + aw - 0.23, y0, u + self.pitch + t2, y0 + w)
+                cv.box("Metal1", u + self.drain_left, y0, u + self.pitch + t2, y0 + w)
                 sy = y0 - 0.41 if up else y0 + w + 0.41
                 edge = y0 - SPINE_SPACE if up else y0 + w + SPINE_SPACE
                 self._gate_contact(cv, xg, sy)
@@ -221,9 +221,9 @@ class Row:
     def _gate_contact(self, cv, x, y):
         """A poly tab off the gate's end with one contact centred at (x, y)."""
         if y > self.y0:
-            cv.box("GatPoly", x - 0.2, self.y0 + self.w + 0.18, x + 0.2, y + 0.19)
+            cv.box("GatPoly", x - 0.2, self.y0 + self.poly_top, x + 0.2, y + 0.19)
         else:
-            cv.box("GatPoly", x - 0.2, y - 0.19, x + 0.2, self.y0 - 0.18)
+            cv.box("GatPoly", x - 0.2, y - 0.19, x + 0.2, self.y0 + self.poly_bottom)
         cv.contact(x, y)
 
     def extent(self):
@@ -270,7 +270,7 @@ class Mirror:
         self.tie_kind = TIE[device]
         self.ports = [self.net_in, self.net_out, self.supply]
 
-        pitch = pdk.snap(self.bl + 0.68 + TIED["gap"])
+        pitch = pdk.snap(devices.outline(device, self.bw, self.bl).activ.width() + TIED["gap"])
         self.pattern = check_centroids(desc["pattern"], n_in, n_out, pitch)
         self._circuit()
         self._plan()
@@ -320,11 +320,13 @@ class Mirror:
 
     # -- plan ----------------------------------------------------------------------
     def _plan(self):
-        bottom = Row(self._slots("bottom"), self.bw, self.bl, self.supply, "up", False, self.tie_kind)
+        bottom = Row(self._slots("bottom"), self.device, self.bw, self.bl, self.supply, "up", False,
+                     self.tie_kind)
         tops = []
         for row, net in (("input", self.mid_in), ("output", self.mid_out)):
             tie = net if self.isolated else self.supply
-            tops.append(Row(self._slots(row), self.tw, self.tl, tie, "down", self.isolated, self.tie_kind))
+            tops.append(Row(self._slots(row), self.device, self.tw, self.tl, tie, "down", self.isolated,
+                            self.tie_kind))
         self.bottom, self.tops = bottom, tops
         bottom.place(0.0, 0.0)
 
