@@ -1,10 +1,8 @@
-"""Every swap of two units of different groups in a small real array (kit PCells,
-loris's routing) is found by the centroid check on the drawn GDS (design review,
-finding 2). Dummies count as a group of their own (their drains are on VSS)."""
+"""Swaps of two units of different groups in a small array with kit PCells and routing."""
 
 import itertools
 
-from loris import array
+from loris import array, patterns
 from loris.checks import invariants
 
 PATTERN = [["4", "2", "4"], ["d", "1", "d"], ["4", "2", "4"]]
@@ -27,12 +25,22 @@ def drawn(swap=None):
         s[r1][c1], s[r2][c2] = s[r2][c2], s[r1][c1]
         arr._plan_channels()  # the routing follows the units to their new slots
     ly, _ = arr.draw()
-    return ly, arr.intent()
+    return ly, arr.intent(), arr
+
+
+def centred(arr):
+    """Whether the pattern check passes the array's slots as they stand."""
+    try:
+        patterns.check_centred(patterns.centred_groups(arr.slots, desc()["groups"], "d"), arr.px, arr.py)
+    except ValueError:
+        return False
+    return True
 
 
 def test_unswapped_passes():
-    ly, intent = drawn()
+    ly, intent, arr = drawn()
     assert invariants.check_centroid(ly, intent).ok
+    assert centred(arr)
 
 
 def test_every_swap_of_different_groups_fails():
@@ -43,8 +51,12 @@ def test_every_swap_of_different_groups_fails():
              if arr.slots[a[1]][a[0]] != arr.slots[b[1]][b[0]]]
     assert len(pairs) == 36 - (6 + 1 + 1)  # 9 slots; same-group pairs: 4 fours, 2 twos, 2 dummies
     missed = []
+    passed_pattern = []
     for a, b in pairs:
-        ly, intent = drawn((a, b))
+        ly, intent, swapped = drawn((a, b))
         if invariants.check_centroid(ly, intent).ok:
             missed.append((a, b))
+        if centred(swapped):
+            passed_pattern.append((a, b))
     assert not missed, f"swaps not found: {missed}"
+    assert not passed_pattern, f"swaps the pattern check let through: {passed_pattern}"
