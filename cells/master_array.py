@@ -1,15 +1,10 @@
-"""Cell master_array: the master segment DAC's unit current-source array.
-
-15 x 9 slots (architecture, section 1.2): group 1 on the centre slot; the four-unit
-replica R and groups 2 and 4 on the innermost point-symmetric pairs; groups 8, 16,
-32 and 64 spread over the remaining pairs in proportion to their size; the two dummy
-pairs on the four corners; one ring of dummy units around; a p+ guard ring to VSS.
-Unit: one-finger sg13_hv_nmos sink for I_m = 3.2 uA, gate VGM (sizing in doc/design.md).
-"""
+"""Cell master_array: the master segment DAC's unit current-source array."""
 
 from loris.array import centrosymmetric_pattern
 
-COLS, ROWS = 15, 9
+COLUMNS, ROWS = 15, 9
+
+# one-finger sink for I_m = 3.2 uA
 UNIT_W, UNIT_L = 5.0, 10.0
 
 GROUPS = {
@@ -24,7 +19,7 @@ GROUPS = {
 }
 
 PATTERN = centrosymmetric_pattern(
-    COLS, ROWS, centre="1", corners="d",
+    COLUMNS, ROWS, centre="1", corners="d",
     pairs=[("R", 2, "inner"), ("2", 1, "inner"), ("4", 2, "inner"),
            ("8", 4, "spread"), ("16", 8, "spread"), ("32", 16, "spread"), ("64", 32, "spread")])
 

@@ -1,5 +1,4 @@
-"""Build a cell's views: `python3 -m loris.build CELL OUTDIR` writes OUTDIR/gds/CELL.gds,
-OUTDIR/gds/CELL.json (the intent the checks read) and OUTDIR/spice/CELL.spice."""
+"""Build a cell's GDS, intent JSON and netlist: python3 -m loris.build CELL OUTDIR."""
 
 import importlib.util
 import os
@@ -15,26 +14,27 @@ def load_cell(name, root="."):
     if not os.path.exists(path):
         raise SystemExit(f"no cell description {path}")
     spec = importlib.util.spec_from_file_location("cell_" + name, path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: python3 -m loris.build CELL OUTDIR")
-    name, out = argv
-    mod = load_cell(name)
-    generator = getattr(mod, "GENERATOR", "array")
+    name, folder = argv
+    cell = load_cell(name)
+    generator = getattr(cell, "GENERATOR", "array")
     if generator not in GENERATORS:
         raise SystemExit(f"cell {name}: unknown generator {generator!r}")
-    os.makedirs(os.path.join(out, "gds"), exist_ok=True)
-    os.makedirs(os.path.join(out, "spice"), exist_ok=True)
-    GENERATORS[generator](mod.DESCRIPTION,
-                          gds=os.path.join(out, "gds", name + ".gds"),
-                          spice=os.path.join(out, "spice", name + ".spice"),
-                          intent=os.path.join(out, "gds", name + ".json"),
-                          ports=mod.PORTS)
+
+    os.makedirs(os.path.join(folder, "gds"), exist_ok=True)
+    os.makedirs(os.path.join(folder, "spice"), exist_ok=True)
+    GENERATORS[generator](cell.DESCRIPTION,
+                          gds=os.path.join(folder, "gds", name + ".gds"),
+                          spice=os.path.join(folder, "spice", name + ".spice"),
+                          intent=os.path.join(folder, "gds", name + ".json"),
+                          ports=cell.PORTS)
 
 
 if __name__ == "__main__":

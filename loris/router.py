@@ -1,12 +1,4 @@
-"""Channel router, first cut: left-edge track assignment between rows of units.
-
-A channel is a horizontal strip below a row. Each pin is (x, net): a Metal1 stub that
-comes down from the row above at x. Each net gets a horizontal Metal2 segment spanning
-its pins (and, where the net must leave the channel, the channel's exit at its left
-end); segments whose spans do not overlap may share a track (the left-edge algorithm,
-without doglegs in this first cut). Stubs are Metal1, tracks Metal2, so a stub crosses
-other nets' tracks without touching them. No shape of the channel lies over a row.
-"""
+"""Channel router: left-edge track assignment below a row of units."""
 
 from dataclasses import dataclass, field
 
@@ -29,25 +21,26 @@ def left_edge(pins, exit_x=None, min_gap=1.0):
     """
     spans = {}
     for x, net in pins:
-        seg = spans.setdefault(net, Segment(net, x, x))
-        seg.x1 = min(seg.x1, x)
-        seg.x2 = max(seg.x2, x)
-        seg.pins.append(x)
-    segs = list(spans.values())
+        segment = spans.setdefault(net, Segment(net, x, x))
+        segment.x1 = min(segment.x1, x)
+        segment.x2 = max(segment.x2, x)
+        segment.pins.append(x)
+    segments = list(spans.values())
     if exit_x is not None:
-        for s in segs:
-            s.x1 = min(s.x1, exit_x)
-            s.x2 = max(s.x2, exit_x)
-    # left edge: sort by left end, fill each track greedily
-    segs.sort(key=lambda s: (s.x1, s.x2, s.net))
-    ends = []  # right end of the last segment on each track
-    for s in segs:
-        for t, end in enumerate(ends):
-            if s.x1 >= end + min_gap:
-                s.track = t
-                ends[t] = s.x2
+        for segment in segments:
+            segment.x1 = min(segment.x1, exit_x)
+            segment.x2 = max(segment.x2, exit_x)
+
+    # fill each track greedily
+    segments.sort(key=lambda segment: (segment.x1, segment.x2, segment.net))
+    ends = []  # right end of each track
+    for segment in segments:
+        for track, end in enumerate(ends):
+            if segment.x1 >= end + min_gap:
+                segment.track = track
+                ends[track] = segment.x2
                 break
         else:
-            s.track = len(ends)
-            ends.append(s.x2)
-    return segs, len(ends)
+            segment.track = len(ends)
+            ends.append(segment.x2)
+    return segments, len(ends)

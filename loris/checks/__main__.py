@@ -1,9 +1,4 @@
-"""python3 -m loris.checks GDS [--intent JSON] [--only NAME ...]
-
-Prints `CHECKNAME PASS ...` or `CHECKNAME FAIL ...`, one line per check. Exit status:
-0 every check passes, 1 a check fails, 2 the input cannot be read (then one line
-`input FAIL ...`). Without --intent, the JSON beside the GDS (same stem) is read.
-"""
+"""Run the layout checks on a GDS, one line per check (exit 0 pass, 1 fail, 2 unreadable input)."""
 
 import argparse
 import os
@@ -13,24 +8,25 @@ from . import CHECKS, InputError, extraction
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python3 -m loris.checks", description=__doc__.splitlines()[0])
-    ap.add_argument("gds")
-    ap.add_argument("--intent", help="intent JSON (default: GDS path with .json)")
-    ap.add_argument("--only", action="append", choices=sorted(CHECKS), help="run only this check")
-    args = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m loris.checks", description=__doc__.splitlines()[0])
+    parser.add_argument("gds")
+    parser.add_argument("--intent", help="intent JSON (default: GDS path with .json)")
+    parser.add_argument("--only", action="append", choices=sorted(CHECKS), help="run only this check")
+    args = parser.parse_args(argv)
     intent = args.intent or os.path.splitext(args.gds)[0] + ".json"
     try:
-        ex = extraction(args.gds, intent)
-    except InputError as e:
-        print(f"input FAIL {e}")
+        extracted = extraction(args.gds, intent)
+    except InputError as error:
+        print(f"input FAIL {error}")
         return 2
+
     failed = False
-    for name, fn in CHECKS.items():
+    for name, check in CHECKS.items():
         if args.only and name not in args.only:
             continue
-        r = fn(ex)
-        print(r.line())
-        failed |= not r.ok
+        result = check(extracted)
+        print(result.line())
+        failed |= not result.ok
     return 1 if failed else 0
 
 

@@ -1,39 +1,4 @@
-"""Reading a GDS for the checks: flat layer regions, nets, units and labels.
-
-What is read
-    The top cell named by the intent ("cell") is read through begin_shapes_rec, so
-    every shape of every sub-cell (the kit's nmosHV PCells included) is taken flat,
-    in the top cell's frame; the hierarchy does not matter. Net labels are the texts
-    on the metal text layers (Metal1/2/3 text, x/25) of the top cell itself
-    (conventions: labels live in the top cell; the kit PCells write their own texts on
-    the TEXT layer, which is not read).
-
-Derived layers (database units, 1 nm)
-    gate  = GatPoly AND Activ            one merged polygon per unit
-    sd    = Activ NOT GatPoly NOT pSD    n+ diffusion (sources and drains)
-    ptap  = (Activ AND pSD) NOT GatPoly  substrate tie
-    poly  = GatPoly
-
-Connectivity (how nets are found)
-    klayout.db.LayoutToNetlist in flat mode: the regions above are registered and
-    connected as sd/ptap/poly -Cont- Metal1 -Via1- Metal2 -Via2- Metal3, and
-    extract_netlist() clusters them into nets. No device extractor is used: since sd
-    excludes the gate, a unit's two diffusions are separate pieces, each on its own
-    net. The substrate itself is not a conductor here: two ties join only through
-    drawn shapes (Activ, Cont, metal), never through the wafer; an sd piece butting a
-    tie is not joined to it.
-
-Units and their nets (own region work on top of the netlist)
-    Each merged gate polygon is one unit. Its diffusions are the sd polygons that
-    touch it (shared edge), found by bounding-box candidates and Polygon.touches.
-    A net is identified by its cluster id, taken with LayoutToNetlist.probe_net at a
-    point inside the shape (a vertex mean of its first trapezoid, which lies inside).
-    A label's net is probed at the label's position on its metal, once the position
-    is found inside or on the edge of a shape of that metal (Polygon.inside; probe_net
-    alone also answers 1 dbu off a shape). Names are never taken from KLayout's net
-    naming: a name found on two pieces stays two pieces, and a piece that carries two
-    names is seen as a short.
-"""
+"""Flat layer regions, nets, units and labels of a GDS, as the checks read them."""
 
 import json
 import os
@@ -44,10 +9,11 @@ import klayout.db as db
 
 from .. import pdk
 
-GDS_MAGIC = b"\x00\x06\x00\x02"   # first record of a GDSII stream: HEADER, 6 bytes
+GDS_MAGIC = b"\x00\x06\x00\x02"   # HEADER record, 6 bytes
 INTENT_KEYS = ("cell", "grid", "groups", "gate_net", "dummy_net", "nets", "rings")
 ROUTED = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
 TEXT_OF = {"Metal1": "Metal1.text", "Metal2": "Metal2.text", "Metal3": "Metal3.text"}
+BUCKET = 20000   # dbu
 
 
 class InputError(Exception):
@@ -57,16 +23,16 @@ class InputError(Exception):
 @dataclass
 class Unit:
     index: int
-    poly: object            # klayout.db.Polygon of the gate (dbu)
-    box: object             # its bounding box (klayout.db.Box)
+    poly: object            # gate polygon, dbu
+    box: object             # its bounding box
     sd_nets: list = field(default_factory=list)   # cluster id or None per diffusion
     gate_net: object = None  # cluster id or None
 
     @property
-    def c2(self):
+    def double_centre(self):
         """Twice the gate centre (bbox), in dbu, exact integers."""
-        b = self.box
-        return (b.left + b.right, b.bottom + b.top)
+        box = self.box
+        return (box.left + box.right, box.bottom + box.top)
 
     @property
     def size(self):
@@ -87,15 +53,15 @@ def load_intent(intent):
     """An intent dict, or a path to the intent JSON. Missing keys are input errors."""
     if isinstance(intent, (str, os.PathLike)):
         try:
-            with open(intent) as f:
-                intent = json.load(f)
+            with open(intent) as handle:
+                intent = json.load(handle)
         except FileNotFoundError:
             raise InputError(f"intent file {os.fspath(intent)} not found")
-        except (OSError, ValueError) as e:
-            raise InputError(f"intent file {os.fspath(intent)} unreadable: {e}")
+        except (OSError, ValueError) as error:
+            raise InputError(f"intent file {os.fspath(intent)} unreadable: {error}")
     if not isinstance(intent, dict):
         raise InputError("intent is not a JSON object")
-    missing = [k for k in INTENT_KEYS if k not in intent]
+    missing = [key for key in INTENT_KEYS if key not in intent]
     if missing:
         raise InputError(f"intent lacks {', '.join(missing)}")
     if not isinstance(intent["groups"], dict) or not isinstance(intent["nets"], list):
@@ -113,24 +79,27 @@ def read_layout(path):
     path = os.fspath(path)
     if not os.path.isfile(path):
         raise InputError(f"GDS file {path} not found")
-    with open(path, "rb") as f:
-        head = f.read(4)
+    with open(path, "rb") as handle:
+        head = handle.read(4)
     if head != GDS_MAGIC:
         raise InputError(f"{path} is not a GDSII stream (no HEADER record)")
-    ly = db.Layout()
+    layout = db.Layout()
     try:
-        ly.read(path)
-    except Exception as e:  # klayout raises RuntimeError on a garbled stream
-        raise InputError(f"{path} unreadable: {str(e).splitlines()[0]}")
-    return ly
+        layout.read(path)
+    except Exception as error:  # klayout raises RuntimeError on a garbled stream
+        raise InputError(f"{path} unreadable: {str(error).splitlines()[0]}")
+    return layout
 
 
 def _inner_point(poly):
     """A point inside a polygon (dbu, floats): the vertex mean of a convex piece."""
-    traps = poly.decompose_trapezoids()
-    piece = traps[0] if traps else poly
-    pts = list(piece.each_point()) if isinstance(piece, db.SimplePolygon) else list(piece.each_point_hull())
-    return (sum(p.x for p in pts) / len(pts), sum(p.y for p in pts) / len(pts))
+    trapezoids = poly.decompose_trapezoids()
+    piece = trapezoids[0] if trapezoids else poly
+    if isinstance(piece, db.SimplePolygon):
+        points = list(piece.each_point())
+    else:
+        points = list(piece.each_point_hull())
+    return (sum(p.x for p in points) / len(points), sum(p.y for p in points) / len(points))
 
 
 class Extraction:
@@ -143,7 +112,7 @@ class Extraction:
         self.dbu = layout.dbu
         name = self.intent["cell"]
         if not layout.has_cell(name):
-            tops = [c.name for c in layout.top_cells()]
+            tops = [cell.name for cell in layout.top_cells()]
             raise InputError(f"{source}: no cell named {name!r} (top cells: {', '.join(tops) or 'none'})")
         top = layout.cell(name)
         if not top.is_top():
@@ -155,121 +124,118 @@ class Extraction:
         self._units()
         self._labels(top)
 
-    # -- layers ---------------------------------------------------------------
     def _raw(self, top, name):
-        ln, dt = pdk.LAYERS[name]
-        li = self.layout.find_layer(ln, dt)
-        if li is None:
+        layer_index = self.layout.find_layer(*pdk.LAYERS[name])
+        if layer_index is None:
             return db.Region()
-        return db.Region(top.begin_shapes_rec(li))
+        return db.Region(top.begin_shapes_rec(layer_index))
 
     def _regions(self, top):
-        r = {n: self._raw(top, n) for n in ("Activ", "GatPoly", "pSD") + ROUTED}
-        for reg in r.values():
-            reg.merge()
-        r["gate"] = r["Activ"] & r["GatPoly"]
-        r["sd"] = r["Activ"] - r["GatPoly"] - r["pSD"]
-        r["ptap"] = (r["Activ"] & r["pSD"]) - r["GatPoly"]
-        r["poly"] = r["GatPoly"]
-        self.r = r
+        regions = {name: self._raw(top, name) for name in ("Activ", "GatPoly", "pSD") + ROUTED}
+        for region in regions.values():
+            region.merge()
+        regions["gate"] = regions["Activ"] & regions["GatPoly"]
+        regions["sd"] = regions["Activ"] - regions["GatPoly"] - regions["pSD"]
+        regions["ptap"] = (regions["Activ"] & regions["pSD"]) - regions["GatPoly"]
+        regions["poly"] = regions["GatPoly"]
+        self.regions = regions
 
     def _connect(self):
         l2n = db.LayoutToNetlist(self.top.name, self.dbu)
         l2n.threads = 1
-        r = self.r
-        order = ("sd", "ptap", "poly") + ROUTED
-        for n in order:
-            l2n.register(r[n], n)
-            l2n.connect(r[n])
+        regions = self.regions
+        for name in ("sd", "ptap", "poly") + ROUTED:
+            l2n.register(regions[name], name)
+            l2n.connect(regions[name])
         for lower in ("sd", "ptap", "poly"):
-            l2n.connect(r[lower], r["Cont"])
-        chain = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
-        for a, b in zip(chain, chain[1:]):
-            l2n.connect(r[a], r[b])
+            l2n.connect(regions[lower], regions["Cont"])
+        for below, above in zip(ROUTED, ROUTED[1:]):
+            l2n.connect(regions[below], regions[above])
         l2n.extract_netlist()
         self.l2n = l2n
 
     def net_at(self, layer, x, y):
         """Cluster id of the net of `layer` at (x, y) in dbu, or None."""
-        net = self.l2n.probe_net(self.r[layer], db.DPoint(x * self.dbu, y * self.dbu))
+        net = self.l2n.probe_net(self.regions[layer], db.DPoint(x * self.dbu, y * self.dbu))
         return None if net is None else net.cluster_id
 
     def net_of_poly(self, layer, poly):
         return self.net_at(layer, *_inner_point(poly))
 
-    # -- units ----------------------------------------------------------------
     def _units(self):
-        gates = [p for p in self.r["gate"].each_merged()]
-        gates.sort(key=lambda p: (p.bbox().bottom, p.bbox().left))
-        self.units = [Unit(i, p, p.bbox()) for i, p in enumerate(gates)]
-        sd = [(p, p.bbox()) for p in self.r["sd"].each_merged()]
-        sd_net = {}
-        # bounding-box buckets so that each gate meets only its close diffusions
-        cell = 20000
+        gates = [poly for poly in self.regions["gate"].each_merged()]
+        gates.sort(key=lambda poly: (poly.bbox().bottom, poly.bbox().left))
+        self.units = [Unit(i, poly, poly.bbox()) for i, poly in enumerate(gates)]
+        diffusions = [(poly, poly.bbox()) for poly in self.regions["sd"].each_merged()]
+        diffusion_net = {}
+
+        # bounding-box buckets
         buckets = {}
-        for k, (p, b) in enumerate(sd):
-            for i in range(b.left // cell, b.right // cell + 1):
-                for j in range(b.bottom // cell, b.top // cell + 1):
+        for k, (_, box) in enumerate(diffusions):
+            for i in range(box.left // BUCKET, box.right // BUCKET + 1):
+                for j in range(box.bottom // BUCKET, box.top // BUCKET + 1):
                     buckets.setdefault((i, j), []).append(k)
-        for u in self.units:
-            b = u.box
+
+        # diffusions touching each gate
+        for unit in self.units:
+            box = unit.box
             seen = set()
-            for i in range((b.left - 1) // cell, (b.right + 1) // cell + 1):
-                for j in range((b.bottom - 1) // cell, (b.top + 1) // cell + 1):
+            for i in range((box.left - 1) // BUCKET, (box.right + 1) // BUCKET + 1):
+                for j in range((box.bottom - 1) // BUCKET, (box.top + 1) // BUCKET + 1):
                     for k in buckets.get((i, j), ()):
                         if k in seen:
                             continue
                         seen.add(k)
-                        p, pb = sd[k]
-                        if pb.left > b.right or pb.right < b.left or pb.bottom > b.top or pb.top < b.bottom:
+                        poly, near = diffusions[k]
+                        if (near.left > box.right or near.right < box.left
+                                or near.bottom > box.top or near.top < box.bottom):
                             continue
-                        if not p.touches(u.poly):
+                        if not poly.touches(unit.poly):
                             continue
-                        if k not in sd_net:
-                            sd_net[k] = self.net_of_poly("sd", p)
-                        u.sd_nets.append(sd_net[k])
-            u.gate_net = self.net_of_poly("poly", u.poly)
+                        if k not in diffusion_net:
+                            diffusion_net[k] = self.net_of_poly("sd", poly)
+                        unit.sd_nets.append(diffusion_net[k])
+            unit.gate_net = self.net_of_poly("poly", unit.poly)
+
         if self.units:
-            box = db.Box()
-            for u in self.units:
-                box += u.box
-            self.array_box = box
+            array_box = db.Box()
+            for unit in self.units:
+                array_box += unit.box
+            self.array_box = array_box
         else:
             self.array_box = None
 
-    # -- labels ---------------------------------------------------------------
     def _on_shape(self, layer, x, y):
         """Is (x, y) inside or on the edge of a shape of `layer`? (probe_net alone
         also answers for a point 1 dbu off a shape.)"""
-        near = self.r[layer].interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
-        pt = db.Point(x, y)
-        return any(p.inside(pt) for p in near.each_merged())
+        near = self.regions[layer].interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+        point = db.Point(x, y)
+        return any(poly.inside(point) for poly in near.each_merged())
 
     def _labels(self, top):
         self.labels = []
-        for metal, tl in TEXT_OF.items():
-            ln, dt = pdk.LAYERS[tl]
-            li = self.layout.find_layer(ln, dt)
-            if li is None:
+        for metal, text_layer in TEXT_OF.items():
+            layer_index = self.layout.find_layer(*pdk.LAYERS[text_layer])
+            if layer_index is None:
                 continue
-            for s in top.shapes(li).each(db.Shapes.STexts):
-                t = s.text
-                x, y = t.trans.disp.x, t.trans.disp.y
+            for shape in top.shapes(layer_index).each(db.Shapes.STexts):
+                text = shape.text
+                x, y = text.trans.disp.x, text.trans.disp.y
                 net = self.net_at(metal, x, y) if self._on_shape(metal, x, y) else None
-                self.labels.append(Label(t.string, metal, x, y, net))
-        self.names_of = {}   # cluster id -> set of label names
-        self.pieces_of = {}  # label name -> set of cluster ids (None: on no shape)
-        for lab in self.labels:
-            self.pieces_of.setdefault(lab.name, set()).add(lab.net)
-            if lab.net is not None:
-                self.names_of.setdefault(lab.net, set()).add(lab.name)
+                self.labels.append(Label(text.string, metal, x, y, net))
+        self.names_of = {}   # cluster id to label names
+        self.pieces_of = {}  # label name to cluster ids, None for no shape
+        for label in self.labels:
+            self.pieces_of.setdefault(label.name, set()).add(label.net)
+            if label.net is not None:
+                self.names_of.setdefault(label.net, set()).add(label.name)
 
     def listed_names(self, net):
         """Names of the intent's nets that label this net piece (sorted)."""
         if net is None:
             return []
         listed = set(self.intent["nets"])
-        return sorted(n for n in self.names_of.get(net, ()) if n in listed)
+        return sorted(name for name in self.names_of.get(net, ()) if name in listed)
 
     def net_text(self, net):
         names = sorted(self.names_of.get(net, ())) if net is not None else []

@@ -1,38 +1,4 @@
-"""The five layout invariants of a loris unit array, read from the drawn GDS.
-
-Each check takes a GDS path, a klayout.db.Layout or an Extraction (loris.checks.extract)
-and the intent (dict or JSON path), and returns a Result. Reading errors raise
-InputError. Geometry is compared exactly in database units (integers; centres and
-centroids as fractions), never in floats.
-
-centroid    Units are grouped by the listed group net their diffusion reaches. Each
-            group's centroid (mean of its gate centres) must lie within one grid step
-            (intent "grid") of the array centre (centre of the bounding box of all unit
-            gates), in x and in y separately. Fails also on a group count unlike the
-            intent, on a unit with a diffusion on no labelled listed net, a unit reaching
-            two groups, or a non-dummy unit reaching no group. The worst group (largest
-            of |dx|, |dy|) is named first; Result.worst holds (group, offset in dbu).
-neighbours  Every unit that is not a dummy has, at the array pitch on its left, right,
-            top and bottom, a unit with the same gate size (bbox width, height and area).
-            The pitch on each axis is the most frequent step between the sorted distinct
-            gate-centre coordinates; positions must match exactly.
-ring        For every intent ring (kind "ptap"): a substrate-tie polygon (Activ AND pSD,
-            taken whole here, so that a gate poking into the tie counts as overlap)
-            and a Metal1 polygon, each one connected piece whose hole(s) hold every unit
-            gate (every gate inside its outer contour and none overlapping it), both on
-            one net, which is the one net labelled with the ring's supply and carries no
-            other listed name. Where the intent ring gives "outer": [x1, y1, x2, y2] (um),
-            the outer contours of both loops must have exactly that bounding box: without
-            it, a tie strip running from side to side inside the ring closes the loop as
-            well as the ring side it runs along (tests/misses.md).
-connected   Every listed net's name labels exactly one net piece; no piece carries two
-            listed names (a short); no label floats off its metal; every unit's gate and
-            diffusions reach a labelled listed net, in its role: a group unit has one
-            diffusion on its group, the other on the dummy net, its gate on the gate net;
-            a dummy has gate and diffusions on the dummy net.
-gates       No Cont, Metal1, Via1, Metal2, Via2 or Metal3 shape overlaps (by area; touching
-            is no overlap) any unit gate.
-"""
+"""The five layout invariants of a loris unit array, read from the drawn GDS."""
 
 from collections import Counter
 from dataclasses import dataclass, field
@@ -60,312 +26,334 @@ class Result:
 
 def _fail(name, problems, head="", worst=None):
     more = f" (+{len(problems) - 3} more)" if len(problems) > 3 else ""
-    msg = (head + ": " if head else "") + "; ".join(problems[:3]) + more
-    return Result(name, False, msg, problems, worst)
+    message = (head + ": " if head else "") + "; ".join(problems[:3]) + more
+    return Result(name, False, message, problems, worst)
 
 
-def _no_units(name, ex):
-    return Result(name, False, f"no unit gates (GatPoly AND Activ) in cell {ex.top.name}",
+def _no_units(name, extracted):
+    return Result(name, False, f"no unit gates (GatPoly AND Activ) in cell {extracted.top.name}",
                   ["no units"])
 
 
-def _nm(dbu_value, ex):
-    v = float(dbu_value) * ex.dbu * 1000
-    return f"{v:+.1f}"
+def _nm(dbu_value, extracted):
+    value = float(dbu_value) * extracted.dbu * 1000
+    return f"{value:+.1f}"
 
 
-# -- unit roles ---------------------------------------------------------------------
-def classify(ex, unit):
+def classify(extracted, unit):
     """('dummy', None) | ('group', name) | ('bad', reason) from a unit's diffusions."""
-    it = ex.intent
-    groups, dummy = it["groups"], it["dummy_net"]
+    groups, dummy = extracted.intent["groups"], extracted.intent["dummy_net"]
     if not unit.sd_nets:
         return "bad", "has no diffusion"
     reached = set()
     for net in unit.sd_nets:
-        names = ex.listed_names(net)
+        names = extracted.listed_names(net)
         if not names:
-            return "bad", f"diffusion on {ex.net_text(net)}, no known net"
+            return "bad", f"diffusion on {extracted.net_text(net)}, no known net"
         reached.update(names)
-    g = sorted(n for n in reached if n in groups)
-    if len(g) > 1:
-        return "bad", f"diffusions reach several groups {', '.join(g)}"
-    if len(g) == 1:
-        return "group", g[0]
+    found = sorted(name for name in reached if name in groups)
+    if len(found) > 1:
+        return "bad", f"diffusions reach several groups {', '.join(found)}"
+    if len(found) == 1:
+        return "group", found[0]
     if reached == {dummy}:
         return "dummy", None
     return "bad", f"diffusions reach {', '.join(sorted(reached))}, no group"
 
 
-def _where(ex, u):
-    return "unit at " + ex.um(*u.c2)
+def _where(extracted, unit):
+    return "unit at " + extracted.um(*unit.double_centre)
 
 
-# -- 1. centroid --------------------------------------------------------------------
 def check_centroid(layout_or_path, intent=None):
+    """Each group's centroid lies within one grid step of the array centre, in x and in y."""
     name = "centroid"
-    ex = extraction(layout_or_path, intent)
-    if not ex.units:
-        return _no_units(name, ex)
+    extracted = extraction(layout_or_path, intent)
+    if not extracted.units:
+        return _no_units(name, extracted)
     problems = []
     members = {}
-    for u in ex.units:
-        kind, what = classify(ex, u)
+    for unit in extracted.units:
+        kind, what = classify(extracted, unit)
         if kind == "bad":
-            problems.append(f"{_where(ex, u)} {what}")
+            problems.append(f"{_where(extracted, unit)} {what}")
         elif kind == "group":
-            members.setdefault(what, []).append(u)
-    want = ex.intent["groups"]
-    for g in sorted(set(want) | set(members)):
-        n, w = len(members.get(g, [])), want.get(g)
-        if w is None:
-            problems.append(f"group {g} not in the intent ({n} units)")
-        elif n != w:
-            problems.append(f"group {g} has {n} units, intent {w}")
-    b = ex.array_box
-    cx2, cy2 = b.left + b.right, b.bottom + b.top   # doubled array centre
-    tol = ex.grid_dbu
-    offs = []
-    for g, us in members.items():
-        n = len(us)
-        dx = Fraction(sum(u.c2[0] for u in us) - n * cx2, 2 * n)
-        dy = Fraction(sum(u.c2[1] for u in us) - n * cy2, 2 * n)
-        offs.append((max(abs(dx), abs(dy)), g, dx, dy))
-    offs.sort(key=lambda o: (-o[0], o[1]))
-    worst = (offs[0][1], offs[0][0]) if offs else None
-    lim = f"limit {float(tol) * ex.dbu * 1000:.1f} nm"
-    off_text = [f"{g} off by ({_nm(dx, ex)}, {_nm(dy, ex)}) nm" for _, g, dx, dy in offs]
-    bad_off = [t for (m, *_), t in zip(offs, off_text) if m > tol]
+            members.setdefault(what, []).append(unit)
+    wanted = extracted.intent["groups"]
+    for group in sorted(set(wanted) | set(members)):
+        count, expected = len(members.get(group, [])), wanted.get(group)
+        if expected is None:
+            problems.append(f"group {group} not in the intent ({count} units)")
+        elif count != expected:
+            problems.append(f"group {group} has {count} units, intent {expected}")
+
+    # offsets from the doubled array centre
+    box = extracted.array_box
+    cx2, cy2 = box.left + box.right, box.bottom + box.top
+    tolerance = extracted.grid_dbu
+    offsets = []
+    for group, units in members.items():
+        n = len(units)
+        dx = Fraction(sum(unit.double_centre[0] for unit in units) - n * cx2, 2 * n)
+        dy = Fraction(sum(unit.double_centre[1] for unit in units) - n * cy2, 2 * n)
+        offsets.append((max(abs(dx), abs(dy)), group, dx, dy))
+    offsets.sort(key=lambda offset: (-offset[0], offset[1]))
+    worst = (offsets[0][1], offsets[0][0]) if offsets else None
+
+    limit = f"limit {float(tolerance) * extracted.dbu * 1000:.1f} nm"
+    off_text = [f"{group} off by ({_nm(dx, extracted)}, {_nm(dy, extracted)}) nm"
+                for _, group, dx, dy in offsets]
+    bad_off = [text for (largest, *_), text in zip(offsets, off_text) if largest > tolerance]
     if bad_off or problems:
-        return _fail(name, bad_off + problems, lim, worst)
-    head = f"{len(offs)} groups on the array centre {ex.um(cx2, cy2)}"
-    if offs:
+        return _fail(name, bad_off + problems, limit, worst)
+    head = f"{len(offsets)} groups on the array centre {extracted.um(cx2, cy2)}"
+    if offsets:
         head += f", worst {off_text[0]}"
-    return Result(name, True, f"{head}, {lim}", [], worst)
+    return Result(name, True, f"{head}, {limit}", [], worst)
 
 
-# -- 2. neighbours ------------------------------------------------------------------
 def _pitch(centres, axis):
     """The most frequent step, along `axis`, between consecutive units of one line
     (units sharing the other coordinate exactly); ties go to the smaller step."""
     lines = {}
-    for c in centres:
-        lines.setdefault(c[1 - axis], []).append(c[axis])
+    for centre in centres:
+        lines.setdefault(centre[1 - axis], []).append(centre[axis])
     steps = Counter()
-    for vs in lines.values():
-        vs.sort()
-        steps.update(b - a for a, b in zip(vs, vs[1:]))
+    for values in lines.values():
+        values.sort()
+        steps.update(b - a for a, b in zip(values, values[1:]))
     if not steps:
         return None
-    return max(steps.items(), key=lambda kv: (kv[1], -kv[0]))[0]
+    return max(steps.items(), key=lambda item: (item[1], -item[0]))[0]
 
 
 def check_neighbours(layout_or_path, intent=None):
+    """Every unit but a dummy has a twin of its gate size at the pitch on all four sides."""
     name = "neighbours"
-    ex = extraction(layout_or_path, intent)
-    if not ex.units:
-        return _no_units(name, ex)
-    at = {u.c2: u for u in ex.units}
+    extracted = extraction(layout_or_path, intent)
+    if not extracted.units:
+        return _no_units(name, extracted)
+    at = {unit.double_centre: unit for unit in extracted.units}
     px = _pitch(at, 0)
     py = _pitch(at, 1)
     problems = []
     checked = 0
-    for u in ex.units:
-        kind, _ = classify(ex, u)
+    for unit in extracted.units:
+        kind, _ = classify(extracted, unit)
         if kind == "dummy":
             continue
         checked += 1
         missing = []
         for side, step in (("left", (-1, 0)), ("right", (1, 0)), ("bottom", (0, -1)), ("top", (0, 1))):
-            p = px if step[0] else py
-            if p is None:
+            pitch = px if step[0] else py
+            if pitch is None:
                 missing.append(f"{side} (one {'column' if step[0] else 'row'} only)")
                 continue
-            v = at.get((u.c2[0] + step[0] * p, u.c2[1] + step[1] * p))
-            if v is None:
+            x2, y2 = unit.double_centre
+            twin = at.get((x2 + step[0] * pitch, y2 + step[1] * pitch))
+            if twin is None:
                 missing.append(side)
-            elif v.size != u.size:
-                missing.append(f"{side} (gate {v.box.width()}x{v.box.height()} nm, "
-                               f"not {u.box.width()}x{u.box.height()})")
+            elif twin.size != unit.size:
+                missing.append(f"{side} (gate {twin.box.width()}x{twin.box.height()} nm, "
+                               f"not {unit.box.width()}x{unit.box.height()})")
         if missing:
-            problems.append(f"{_where(ex, u)} lacks a twin on the {', '.join(missing)}")
-    pitch = "pitch " + " x ".join("none" if p is None else f"{p * ex.dbu / 2:.3f}" for p in (px, py)) + " um"
+            problems.append(f"{_where(extracted, unit)} lacks a twin on the {', '.join(missing)}")
+    pitch_text = ("pitch " + " x ".join("none" if pitch is None else f"{pitch * extracted.dbu / 2:.3f}"
+                                        for pitch in (px, py)) + " um")
     if problems:
-        return _fail(name, problems, pitch)
-    return Result(name, True, f"{checked} units each with four twins at {pitch}")
+        return _fail(name, problems, pitch_text)
+    return Result(name, True, f"{checked} units each with four twins at {pitch_text}")
 
 
-# -- 3. ring ------------------------------------------------------------------------
-def _loops(ex, region):
+def _loops(extracted, region):
     """Polygons of `region` that are one piece whose hole(s) hold every unit gate."""
-    gates = ex.r["gate"]
-    ab = ex.array_box
-    out = []
-    for p in region.each_merged():
-        pb = p.bbox()
-        if not (pb.left <= ab.left and pb.bottom <= ab.bottom and pb.right >= ab.right and pb.top >= ab.top):
+    gates = extracted.regions["gate"]
+    array_box = extracted.array_box
+    loops = []
+    for poly in region.each_merged():
+        box = poly.bbox()
+        if not (box.left <= array_box.left and box.bottom <= array_box.bottom
+                and box.right >= array_box.right and box.top >= array_box.top):
             continue
-        if p.holes() == 0:
+        if poly.holes() == 0:
             continue
-        hull = db.Region(db.Polygon(list(p.each_point_hull())))
+        hull = db.Region(db.Polygon(list(poly.each_point_hull())))
         if not (gates - hull).is_empty():
             continue
-        if not (gates & db.Region(p)).is_empty():
+        if not (gates & db.Region(poly)).is_empty():
             continue
-        out.append(p)
-    return out
+        loops.append(poly)
+    return loops
 
 
-def _tie_net(ex, loop):
+def _tie_net(extracted, loop):
     """Net of a tie loop, probed on a part of it that is not under GatPoly."""
-    for p in (db.Region(loop) - ex.r["GatPoly"]).each_merged():
-        return ex.net_of_poly("ptap", p)
+    for poly in (db.Region(loop) - extracted.regions["GatPoly"]).each_merged():
+        return extracted.net_of_poly("ptap", poly)
     return None
 
 
-def _outer_box(ex, outer):
+def _outer_box(extracted, outer):
     try:
-        x1, y1, x2, y2 = (int(round(float(v) / ex.dbu)) for v in outer)
+        x1, y1, x2, y2 = (int(round(float(value) / extracted.dbu)) for value in outer)
     except (TypeError, ValueError):
         return None
     return db.Box(x1, y1, x2, y2)
 
 
-def _box_um(ex, b):
-    return "[" + ", ".join(f"{v * ex.dbu:.3f}" for v in (b.left, b.bottom, b.right, b.top)) + "]"
+def _box_um(extracted, box):
+    return "[" + ", ".join(f"{value * extracted.dbu:.3f}"
+                           for value in (box.left, box.bottom, box.right, box.top)) + "]"
 
 
 def check_ring(layout_or_path, intent=None):
+    """Each intent ring is a closed tie loop and a closed Metal1 loop around every gate, on its supply."""
     name = "ring"
-    ex = extraction(layout_or_path, intent)
-    if not ex.units:
-        return _no_units(name, ex)
-    rings = ex.intent["rings"]
+    extracted = extraction(layout_or_path, intent)
+    if not extracted.units:
+        return _no_units(name, extracted)
+    rings = extracted.intent["rings"]
     if not rings:
         return Result(name, False, "the intent lists no ring", ["no ring in intent"])
-    tie = [(p, _tie_net(ex, p)) for p in _loops(ex, ex.r["Activ"] & ex.r["pSD"])]
-    m1 = [(p, ex.net_of_poly("Metal1", p)) for p in _loops(ex, ex.r["Metal1"])]
+    regions = extracted.regions
+    tie_loops = [(poly, _tie_net(extracted, poly)) for poly in _loops(extracted, regions["Activ"] & regions["pSD"])]
+    metal_loops = [(poly, extracted.net_of_poly("Metal1", poly)) for poly in _loops(extracted, regions["Metal1"])]
+    unit_count = len(extracted.units)
     problems, done = [], []
-    used_t, used_m = set(), set()
+    used_ties, used_metals = set(), set()
     for k, ring in enumerate(rings):
         supply, kind = ring.get("supply"), ring.get("kind")
         tag = f"ring {k} ({kind}, {supply})"
         if kind != "ptap":
             problems.append(f"{tag}: kind {kind!r} is not checked (only ptap)")
             continue
-        pieces = ex.pieces_of.get(supply, set()) - {None}
+        pieces = extracted.pieces_of.get(supply, set()) - {None}
         if len(pieces) != 1:
             problems.append(f"{tag}: supply label on {len(pieces)} net pieces, not one")
             continue
-        (snet,) = pieces
-        if not tie:
-            problems.append(f"{tag}: no closed substrate-tie loop around all {len(ex.units)} unit gates")
+        (supply_net,) = pieces
+
+        # tie loop
+        if not tie_loops:
+            problems.append(f"{tag}: no closed substrate-tie loop around all {unit_count} unit gates")
             continue
-        ti = next((i for i, (_, n) in enumerate(tie) if n == snet and i not in used_t), None)
-        if ti is None:
-            nets = ", ".join(ex.net_text(n) for _, n in tie)
+        tie_index = next((i for i, (_, net) in enumerate(tie_loops)
+                          if net == supply_net and i not in used_ties), None)
+        if tie_index is None:
+            nets = ", ".join(extracted.net_text(net) for _, net in tie_loops)
             problems.append(f"{tag}: substrate-tie loop on {nets}, not on {supply}")
             continue
-        if not m1:
-            problems.append(f"{tag}: no closed Metal1 loop around all {len(ex.units)} unit gates")
+
+        # metal loop
+        if not metal_loops:
+            problems.append(f"{tag}: no closed Metal1 loop around all {unit_count} unit gates")
             continue
-        mi = next((i for i, (_, n) in enumerate(m1) if n == snet and i not in used_m), None)
-        if mi is None:
-            nets = ", ".join(ex.net_text(n) for _, n in m1)
+        metal_index = next((i for i, (_, net) in enumerate(metal_loops)
+                            if net == supply_net and i not in used_metals), None)
+        if metal_index is None:
+            nets = ", ".join(extracted.net_text(net) for _, net in metal_loops)
             problems.append(f"{tag}: Metal1 loop on {nets}, not on {supply}")
             continue
-        others = [n for n in ex.listed_names(snet) if n != supply]
+
+        others = [other for other in extracted.listed_names(supply_net) if other != supply]
         if others:
             problems.append(f"{tag}: its net also carries {', '.join(others)}")
             continue
+
+        # drawn outer box
         if ring.get("outer") is not None:
-            want = _outer_box(ex, ring["outer"])
-            got = [(what, p.bbox()) for what, p in (("tie", tie[ti][0]), ("Metal1", m1[mi][0]))]
-            off = [f"{what} loop outer box {_box_um(ex, b)}" for what, b in got if b != want]
-            if want is None or off:
-                problems.append(f"{tag}: " + ("; ".join(off) if want is not None else "bad outer")
+            wanted = _outer_box(extracted, ring["outer"])
+            got = [(what, poly.bbox()) for what, poly in (("tie", tie_loops[tie_index][0]),
+                                                         ("Metal1", metal_loops[metal_index][0]))]
+            off = [f"{what} loop outer box {_box_um(extracted, box)}" for what, box in got if box != wanted]
+            if wanted is None or off:
+                problems.append(f"{tag}: " + ("; ".join(off) if wanted is not None else "bad outer")
                                 + f", intent outer {ring['outer']}")
                 continue
-        used_t.add(ti)
-        used_m.add(mi)
+        used_ties.add(tie_index)
+        used_metals.add(metal_index)
         done.append(tag)
     if problems:
         return _fail(name, problems)
     return Result(name, True, f"{', '.join(done)}: closed tie and Metal1 loops around "
-                              f"{len(ex.units)} unit gates")
+                              f"{unit_count} unit gates")
 
 
-# -- 4. connected -------------------------------------------------------------------
 def check_connected(layout_or_path, intent=None):
+    """Every listed net is one labelled piece, no piece carries two names, every unit is in its role."""
     name = "connected"
-    ex = extraction(layout_or_path, intent)
-    it = ex.intent
-    listed = list(it["nets"])
+    extracted = extraction(layout_or_path, intent)
+    listed = list(extracted.intent["nets"])
     problems = []
-    for lab in ex.labels:
-        if lab.net is None and lab.name in listed:
-            problems.append(f"label {lab.name} at {ex.um(2 * lab.x, 2 * lab.y)} on no {lab.metal} shape")
-    for n in listed:
-        pieces = ex.pieces_of.get(n, set()) - {None}
+
+    # labels and net pieces
+    for label in extracted.labels:
+        if label.net is None and label.name in listed:
+            where = extracted.um(2 * label.x, 2 * label.y)
+            problems.append(f"label {label.name} at {where} on no {label.metal} shape")
+    for net_name in listed:
+        pieces = extracted.pieces_of.get(net_name, set()) - {None}
         if not pieces:
-            problems.append(f"net {n} has no label on a metal shape")
+            problems.append(f"net {net_name} has no label on a metal shape")
         elif len(pieces) > 1:
-            problems.append(f"net {n} labelled on {len(pieces)} disconnected pieces")
-    for net in sorted(ex.names_of):
-        names = ex.listed_names(net)
+            problems.append(f"net {net_name} labelled on {len(pieces)} disconnected pieces")
+    for net in sorted(extracted.names_of):
+        names = extracted.listed_names(net)
         if len(names) > 1:
             problems.append(f"short: one net carries {', '.join(names)}")
-    if not ex.units:
-        problems.append(f"no unit gates in cell {ex.top.name}")
-    gate_net, dummy = it["gate_net"], it["dummy_net"]
-    for u in ex.units:
-        where = _where(ex, u)
-        gnames = ex.listed_names(u.gate_net)
-        if not gnames:
-            problems.append(f"{where} gate on {ex.net_text(u.gate_net)}, no listed net")
-        for net in u.sd_nets:
-            if not ex.listed_names(net):
-                problems.append(f"{where} diffusion on {ex.net_text(net)}, no listed net")
-        if not gnames or not all(ex.listed_names(n) for n in u.sd_nets):
+    if not extracted.units:
+        problems.append(f"no unit gates in cell {extracted.top.name}")
+
+    # units in their roles
+    gate_net, dummy = extracted.intent["gate_net"], extracted.intent["dummy_net"]
+    for unit in extracted.units:
+        where = _where(extracted, unit)
+        gate_names = extracted.listed_names(unit.gate_net)
+        if not gate_names:
+            problems.append(f"{where} gate on {extracted.net_text(unit.gate_net)}, no listed net")
+        for net in unit.sd_nets:
+            if not extracted.listed_names(net):
+                problems.append(f"{where} diffusion on {extracted.net_text(net)}, no listed net")
+        if not gate_names or not all(extracted.listed_names(net) for net in unit.sd_nets):
             continue
-        kind, what = classify(ex, u)
-        sd_names = [ex.listed_names(n) for n in u.sd_nets]
+        kind, what = classify(extracted, unit)
+        sd_names = [extracted.listed_names(net) for net in unit.sd_nets]
         if kind == "dummy":
-            if gnames != [dummy]:
-                problems.append(f"{where} dummy with gate on {'+'.join(gnames)}, not {dummy}")
+            if gate_names != [dummy]:
+                problems.append(f"{where} dummy with gate on {'+'.join(gate_names)}, not {dummy}")
         elif kind == "group":
-            if gnames != [gate_net]:
-                problems.append(f"{where} of {what} with gate on {'+'.join(gnames)}, not {gate_net}")
-            rest = [s for s in sd_names if s != [what]]
+            if gate_names != [gate_net]:
+                problems.append(f"{where} of {what} with gate on {'+'.join(gate_names)}, not {gate_net}")
+            rest = [names for names in sd_names if names != [what]]
             if len(sd_names) != 2 or rest != [[dummy]]:
                 problems.append(f"{where} of {what}: diffusions on "
-                                f"{', '.join('+'.join(s) for s in sd_names)}, not {what} and {dummy}")
+                                f"{', '.join('+'.join(names) for names in sd_names)}, not {what} and {dummy}")
         else:
             problems.append(f"{where} {what}")
     if problems:
         return _fail(name, problems)
     return Result(name, True, f"{len(listed)} listed nets each one piece, no short, "
-                              f"{len(ex.units)} units on their nets")
+                              f"{len(extracted.units)} units on their nets")
 
 
-# -- 5. gates -----------------------------------------------------------------------
 def check_gates(layout_or_path, intent=None):
+    """No contact, via or metal shape overlaps a unit gate."""
     name = "gates"
-    ex = extraction(layout_or_path, intent)
-    if not ex.units:
-        return _no_units(name, ex)
-    gates = ex.r["gate"]
+    extracted = extraction(layout_or_path, intent)
+    if not extracted.units:
+        return _no_units(name, extracted)
+    gates = extracted.regions["gate"]
     problems = []
     for layer in ROUTED:
-        over = ex.r[layer] & gates
+        over = extracted.regions[layer] & gates
         if not over.is_empty():
             hit = gates.interacting(over)
-            b = min((q.bbox() for q in over.each()), key=lambda q: (q.bottom, q.left))
+            first = min((poly.bbox() for poly in over.each()), key=lambda box: (box.bottom, box.left))
             problems.append(f"{layer} over {hit.count()} unit gate(s), first near "
-                            f"{ex.um(b.left + b.right, b.bottom + b.top)}")
+                            f"{extracted.um(first.left + first.right, first.bottom + first.top)}")
     if problems:
         return _fail(name, problems)
-    return Result(name, True, f"no {', '.join(ROUTED)} over {len(ex.units)} unit gates")
+    return Result(name, True, f"no {', '.join(ROUTED)} over {len(extracted.units)} unit gates")
 
 
 CHECKS = {
@@ -379,5 +367,5 @@ CHECKS = {
 
 def run_all(layout_or_path, intent=None):
     """All five checks on one extraction; InputError when the input cannot be read."""
-    ex = extraction(layout_or_path, intent)
-    return [fn(ex) for fn in CHECKS.values()]
+    extracted = extraction(layout_or_path, intent)
+    return [check(extracted) for check in CHECKS.values()]

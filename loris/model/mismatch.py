@@ -1,22 +1,4 @@
-"""Pelgrom mismatch of master units, groups of units and group-to-replica ratios.
-
-The kit applies mismatch in sg13g2_moshv_mod_mismatch.lib (loaded by the *_mismatch sections
-of cornerMOShv.lib): every instance of sg13_hv_nmos draws, with one-sigma values from
-sg13g2_moshv_mismatch.lib,
-
-    delvto = agauss(0, delvto_mm / sqrt(m*l*w*1e12))   threshold shift, V (WL in um2)
-    factuo = agauss(1, factuo_mm / sqrt(m*l*w*1e12))   mobility factor, relative
-    w      = agauss(w, dw_mm)                          width, m, not scaled by area
-    l      = agauss(l, dl_mm)                          length, m, not scaled by area
-
-So for a saturated unit carrying I, to first order,
-
-    sigma(I)/I = sqrt((gm/Id * A_VT)^2 + A_beta^2) / sqrt(W L)  (+) dW/W (+) dL/L
-
-where (+) adds in quadrature. A group of k units is k independent draws: sigma/sqrt(k).
-The ratio of group k to the replica (n units) adds the two: sigma_u sqrt(1/k + 1/n).
-Figures are in percent.
-"""
+"""Pelgrom mismatch of master units, groups of units and group-to-replica ratios, in percent."""
 
 import math
 import os
@@ -29,7 +11,7 @@ PARAM_FILE = "sg13g2_moshv_mismatch.lib"
 MODEL_FILE = "sg13g2_moshv_mod_mismatch.lib"
 REPLICA_UNITS = 4
 
-# loris device name -> prefix of its parameters in the kit files
+# kit parameter prefix by device
 _PREFIX = {"sg13_hv_nmos": "sg13g2_hv_nmos", "sg13_hv_pmos": "sg13g2_hv_pmos"}
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -62,8 +44,8 @@ def read_kit_file(path):
 def kit_coefficients(device="sg13_hv_nmos", folder=None):
     """Coefficients of `device` read from the kit's two mismatch files in `folder`.
 
-    The parameter file gives the numbers; the model file must apply delvto and factuo divided
-    by sqrt(m*l*w*1e12) and w, l unscaled, or the Pelgrom form above would not be the kit's.
+    The parameter file gives the numbers. The model file must apply delvto and factuo divided
+    by sqrt(m*l*w*1e12) and w, l unscaled, or unit_sigma_pct's Pelgrom form would not be the kit's.
     """
     if device not in _PREFIX:
         raise KeyError(f"no mismatch model for device {device!r}")
