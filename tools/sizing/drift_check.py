@@ -15,10 +15,11 @@ FOLDER = "build/hand_models/drift"
 
 def chain(name, geometry):
     lines, node = [f"v{name} x_{name} 0 {drift.V_REF}"], f"x_{name}"
-    pieces = [s for s in geometry.segments for _ in range(s.count)]
-    for k, s in enumerate(pieces):
+    pieces = [segment for segment in geometry.segments for _ in range(segment.count)]
+    for k, segment in enumerate(pieces):
         below = f"lo_{name}" if k == len(pieces) - 1 else f"{name}{k + 1}"
-        lines.append(f"x{name}{k} {node} {below} VSS {s.device} w={s.w:g}u l={s.l:.4f}u b={s.bends} m=1")
+        lines.append(f"x{name}{k} {node} {below} VSS {segment.device} w={segment.w:g}u l={segment.l:.4f}u "
+                     f"b={segment.bends} m=1")
         node = below
     lines.append(f"vlo_{name} lo_{name} 0 0")
     return lines

@@ -59,7 +59,8 @@ def deck(title, models, seed=None, groups=(1,), opened=(), points=False, leg=lad
             lines.append(f"echo nodes {units} " + " ".join(f"{node(k)} $&v({node(k)})" for k in range(6)))
             for name in ladder.DEVICES:
                 if name not in opened:
-                    values = " ".join(f"{p} $&@n.x{name}.nsg13_hv_nmos[{p}]" for p in PARAMETERS)
+                    values = " ".join(f"{parameter} $&@n.x{name}.nsg13_hv_nmos[{parameter}]"
+                                      for parameter in PARAMETERS)
                     lines.append(f"echo device {units} {name} {values}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

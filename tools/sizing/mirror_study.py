@@ -128,8 +128,8 @@ def study(models, folder, samples):
         out = spice.run(name, deck(name, process, vdd, temp, models), folder)
         ops = echoes(out, "op")
         head, sweep = table(os.path.join(folder, name + "_vout.txt"))
-        ihead, isweep = table(os.path.join(folder, name + "_iin.txt"))
-        ahead, ac = table(os.path.join(folder, name + "_ac.txt"))
+        input_head, input_sweep = table(os.path.join(folder, name + "_iin.txt"))
+        ac_head, ac = table(os.path.join(folder, name + "_ac.txt"))
         supply = {v: echoes(out, f"vdd{v}") for v in (3.0, 3.6)}
         for kind in KINDS:
             column = head.index(f"i(v{kind})")
@@ -139,10 +139,10 @@ def study(models, folder, samples):
             high = min(range(len(vout)), key=lambda j: abs(vout[j] - (VREF + 0.2)))
             rout = (vout[high] - vout[low]) / (iout[low] - iout[high])
             knee = next((vout[j] for j in range(len(vout)) if iout[j] < 0.99 * iout[0]), vout[-1])
-            icolumn = ihead.index(f"i(v{kind})")
-            worst = max((error_pct(row[icolumn], row[0]) for row in isweep), key=abs)
+            input_column = input_head.index(f"i(v{kind})")
+            worst = max((error_pct(row[input_column], row[0]) for row in input_sweep), key=abs)
             change = error_pct(supply[3.6][kind]["iout"], 4 * IM) - error_pct(supply[3.0][kind]["iout"], 4 * IM)
-            edge, peak = bandwidth(ac, ahead.index(f"mag(i(v{kind}))"))
+            edge, peak = bandwidth(ac, ac_head.index(f"mag(i(v{kind}))"))
             print(f"| {name} | {kind} | {error_pct(ops[kind]['iout'], 4 * IM):+.5f} | {worst:+.4f} | {change:+.5f} "
                   f"| {rout / 1e9:.3g} | {knee:.2f} | {ops[kind]['vin']:.3f} | {edge / 1e6:.2f} | {peak:.3f} |")
     errors = monte_carlo(models, folder, samples)

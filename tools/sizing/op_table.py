@@ -13,7 +13,7 @@ import spice  # noqa: E402
 FOLDER = "build/hand_models/op_table"
 SWEEP = (0.2, 2.2, 0.005)
 
-# drain-source voltage near the device's place in the stack, sources over its range, currents it carries
+# bias near each device's place in the stack
 FIT = {
     "unit": {"vds": 0.56, "sources": (0.0, 0.2, 0.4), "window": (1e-6, 8e-6)},
     "master_switch": {"vds": 0.26, "sources": (0.4, 0.55, 0.7), "window": (40e-6, 400e-6)},
@@ -64,44 +64,46 @@ def simulate(process, temp):
 
 
 def solve3(matrix, vector):
-    a = [row[:] + [v] for row, v in zip(matrix, vector)]
+    rows = [row[:] + [v] for row, v in zip(matrix, vector)]
     for i in range(3):
-        pivot = max(range(i, 3), key=lambda r: abs(a[r][i]))
-        a[i], a[pivot] = a[pivot], a[i]
+        pivot = max(range(i, 3), key=lambda r: abs(rows[r][i]))
+        rows[i], rows[pivot] = rows[pivot], rows[i]
         for r in range(3):
             if r != i:
-                f = a[r][i] / a[i][i]
-                a[r] = [x - f * y for x, y in zip(a[r], a[i])]
-    return [a[i][3] / a[i][i] for i in range(3)]
+                factor = rows[r][i] / rows[i][i]
+                rows[r] = [x - factor * y for x, y in zip(rows[r], rows[i])]
+    return [rows[i][3] / rows[i][i] for i in range(3)]
 
 
 def fit(name, process, temp, points):
     w, l, ng = headroom.GEOMETRY[name]
 
-    def model(p):
-        return devicefit.Device(name, w, l, ng, process, temp, p[0], p[1], math.exp(p[2]))
+    def model(parameters):
+        return devicefit.Device(name, w, l, ng, process, temp, parameters[0], parameters[1], math.exp(parameters[2]))
 
-    def residuals(p):
-        d = model(p)
-        return [math.log(d.current(g, s) / i) for g, s, i, _ in points]
+    def residuals(parameters):
+        device = model(parameters)
+        return [math.log(device.current(g, s) / i) for g, s, i, _ in points]
 
-    p, damping = [0.6, 1.3, math.log(50e-6 * w / l)], 1e-3
-    r = residuals(p)
-    cost = sum(x * x for x in r)
+    # levenberg-marquardt on vt0, slope and ln beta
+    parameters, damping = [0.6, 1.3, math.log(50e-6 * w / l)], 1e-3
+    residual = residuals(parameters)
+    cost = sum(x * x for x in residual)
     for _ in range(200):
         jacobian = []
         for k in range(3):
             step = [0.0, 0.0, 0.0]
             step[k] = 1e-6
-            jacobian.append([(b - a) / 1e-6 for a, b in zip(r, residuals([x + s for x, s in zip(p, step)]))])
+            moved = residuals([x + s for x, s in zip(parameters, step)])
+            jacobian.append([(b - a) / 1e-6 for a, b in zip(residual, moved)])
         normal = [[sum(a * b for a, b in zip(jacobian[i], jacobian[j])) for j in range(3)] for i in range(3)]
-        gradient = [sum(a * b for a, b in zip(jacobian[i], r)) for i in range(3)]
+        gradient = [sum(a * b for a, b in zip(jacobian[i], residual)) for i in range(3)]
         while True:
             damped = [[normal[i][j] * (1 + damping * (i == j)) for j in range(3)] for i in range(3)]
-            trial = [x - d for x, d in zip(p, solve3(damped, gradient))]
+            trial = [x - delta for x, delta in zip(parameters, solve3(damped, gradient))]
             if trial[1] >= 1.0:
-                trial_r = residuals(trial)
-                trial_cost = sum(x * x for x in trial_r)
+                trial_residual = residuals(trial)
+                trial_cost = sum(x * x for x in trial_residual)
                 if trial_cost < cost:
                     break
             damping *= 10
@@ -110,13 +112,14 @@ def fit(name, process, temp, points):
         if damping > 1e12:
             break
         converged = cost - trial_cost < 1e-12 * max(cost, 1e-30)
-        p, r, cost, damping = trial, trial_r, trial_cost, max(damping / 10, 1e-9)
+        parameters, residual, cost, damping = trial, trial_residual, trial_cost, max(damping / 10, 1e-9)
         if converged:
             break
-    d = model(p)
+
+    device = model(parameters)
     rms = 100 * math.sqrt(cost / len(points))
-    vdss = 1e3 * math.sqrt(sum((d.vdss(i) - v) ** 2 for _, _, i, v in points) / len(points))
-    return d, rms, vdss
+    vdss = 1e3 * math.sqrt(sum((device.vdss(i) - v) ** 2 for _, _, i, v in points) / len(points))
+    return device, rms, vdss
 
 
 def main():
@@ -130,9 +133,9 @@ def main():
         for name in FIT:
             if len(points.get(name, ())) < 20:
                 sys.exit(f"{name} at {process}, {temp:g} C: too few points in its current window")
-            d, rms, vdss = fit(name, process, temp, points[name])
-            lines.append(f"{name},{d.w:g},{d.l:g},{d.ng},{process},{temp:g},{d.vt0:.6f},{d.slope:.5f},"
-                         f"{d.beta:.6e},{rms:.3f},{vdss:.2f},{len(points[name])}")
+            device, rms, vdss = fit(name, process, temp, points[name])
+            lines.append(f"{name},{device.w:g},{device.l:g},{device.ng},{process},{temp:g},{device.vt0:.6f},"
+                         f"{device.slope:.5f},{device.beta:.6e},{rms:.3f},{vdss:.2f},{len(points[name])}")
             print(lines[-1])
     with open(devicefit.TABLE, "w") as handle:
         handle.write("\n".join(lines) + "\n")

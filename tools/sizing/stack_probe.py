@@ -15,7 +15,7 @@ SUPPLY_TOLERANCE_PCT = 0.5
 REPLICA_HOLD = 1.5
 GROUPS = (1, 2, 4, 8, 16, 32, 64)
 
-# hand-model margin name -> probe instance
+# probe instance of each hand-model margin
 PROBED = {"unit": "xu64_0", "master switch": "xms64", "termination": "xterm", "switch termination": "xst"}
 PROBED.update({f"leg {name}": f"xleg{k}" for k, name in enumerate(headroom.LEGS)})
 PROBED.update({f"switch {name}": f"xsp{k}" for k, name in enumerate(headroom.LEGS)})
@@ -41,31 +41,32 @@ def deck(corner, geometry, kit_models):
              f"voutn IOUTN 0 {headroom.IOUT}"]
     lines += [f"v{name.lower()} {name} 0 {value}" for name, value in bias.items()]
 
-    # V_REF across R_R, low end to VSS through a 0 V source
+    # V_REF across R_R
     lines.append(f"vref X 0 {drift.V_REF}")
-    pieces = [s for s in geometry.segments for _ in range(s.count)]
+    pieces = [segment for segment in geometry.segments for _ in range(segment.count)]
     node = "X"
-    for k, s in enumerate(pieces):
+    for k, segment in enumerate(pieces):
         below = "RREF_LO" if k == len(pieces) - 1 else f"R{k + 1}"
-        lines.append(f"xr{k} {node} {below} VSS {s.device} w={s.w:g}u l={s.l:.4f}u b={s.bends} m=1")
+        lines.append(f"xr{k} {node} {below} VSS {segment.device} w={segment.w:g}u l={segment.l:.4f}u "
+                     f"b={segment.bends} m=1")
         node = below
     lines.append("vlo RREF_LO VSS 0")
 
-    # replica under its own VBM device, servo forcing I(replica) = 4 I(R_R)
+    # replica under its own VBM device, servo to 4 I(R_R)
     replica = 4
     lines += [mos(f"xrep{j}", "RU", "VGM", "VSS", *unit) for j in range(replica)]
     lines += [mos("xrepsw", "RD", "VBM", "RU", master_w * replica / 64, master_l, replica),
               f"vrh RH 0 {REPLICA_HOLD}", "vrep RH RD 0",
               f"fa 0 VGM vlo {replica}", "fb VGM 0 vrep 1"]
 
-    # full scale, group 64 into the ladder and the rest to DUMP
+    # full scale: group 64 to the ladder, the rest to DUMP
     for k in GROUPS:
         lines += [mos(f"xu{k}_{j}", f"U{k}", "VGM", "VSS", *unit) for j in range(k)]
         on, off = ("MS", "DUMP") if k == 64 else ("DUMP", "MS")
         lines += [mos(f"xms{k}" if on == "MS" else f"xmd{k}", on, "VBM", f"U{k}", master_w * k / 64, master_l, k),
                   mos(f"xmd{k}" if on == "MS" else f"xms{k}", off, "VSS", f"U{k}", master_w * k / 64, master_l, k)]
 
-    # ladder and its three-way leg switches, every leg to IOUTP
+    # ladder and leg switches, every leg to IOUTP
     count = len(headroom.LEGS)
     for k in range(count):
         source = "MS" if k == 0 else f"N{k}"

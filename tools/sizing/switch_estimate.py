@@ -1,20 +1,23 @@
-"""Run from the project root: python3 tools/sizing/switch_estimate.py (works in build/sizing/).
-Master switch estimate: a saturated hv nmos cascode carrying group 64's current (64 I_m), source held at 0.5 V;
-knee = drain-source voltage at which its current falls 1 % below its value at VDS = 1.0 V. Not a design: a headroom estimate."""
-import os, shutil, subprocess
-os.makedirs("build/sizing", exist_ok=True)
-shutil.copy(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/ngspice/.spiceinit", "build/sizing/.spiceinit")
-os.chdir("build/sizing")  # ngspice reads the kit's .spiceinit (OSDI models) from here
-KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/ngspice/models"
-for proc, temp, i in (("tt",27,64*3.2e-6),("ss",125,64*3.584e-6),("sf",125,64*3.584e-6)):
-  for w,l,ng in ((128,0.5,16),(256,0.5,32),(64,0.5,8)):
-    d=f"""* sw
-.lib {KIT}/cornerMOShv.lib mos_{proc}
+"""Headroom estimate of a master switch carrying group 64's current; run from the project root."""
+
+import os
+import shutil
+import subprocess
+
+FOLDER = "build/sizing"
+CORNERS = (("tt", 27, 64 * 3.2e-6), ("ss", 125, 64 * 3.584e-6), ("sf", 125, 64 * 3.584e-6))
+SIZES = ((128, 0.5, 16), (256, 0.5, 32), (64, 0.5, 8))
+
+
+def deck(process, temp, current, w, l, ng, kit_models):
+    """A servo copy read at .op and a copy on the same gate swept in drain, sources at 0.5 V."""
+    return f"""* sw
+.lib {kit_models}/cornerMOShv.lib mos_{process}
 .temp {temp}
 vsrc s 0 0.5
 vone one 0 1.5
 vs one d 0
-ir 0 g {i}
+ir 0 g {current}
 fs g 0 vs 1
 x1 d g s 0 sg13_hv_nmos w={w}u l={l}u ng={ng} m=1
 vk sw dk 0
@@ -32,11 +35,33 @@ meas dc knee find v(sw) when r=0.99 fall=1
 .endc
 .end
 """
-    open("sw.sp","w").write(d)
-    out = subprocess.run(["ngspice","-b","sw.sp"],capture_output=True,text=True,env=dict(os.environ,PDK="ihp-sg13g2")).stdout
-    vals = {}
-    for line in out.split("\n"):
-        w_ = line.split()
-        if w_[:1]==["vgs"]: vals.update(vgs=float(w_[1]), vdss=float(w_[3]), gm=float(w_[5]))
-        if w_[:1]==["knee"]: vals["knee"]=float(w_[2])
-    print(f"{proc} {temp} C I={i*1e6:.1f}uA W/L={w}/{l} ng={ng}: VGS={vals['vgs']-0.5:.3f} vdss={vals['vdss']:.3f} gm/Id={vals['gm']/i:.2f} knee(VDS)={vals['knee']-0.5:.3f}")
+
+
+def main():
+    kit_models = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/ngspice/models"
+    os.makedirs(FOLDER, exist_ok=True)
+    shutil.copy(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/ngspice/.spiceinit", os.path.join(FOLDER, ".spiceinit"))
+    os.chdir(FOLDER)
+
+    for process, temp, current in CORNERS:
+        for w, l, ng in SIZES:
+            with open("sw.sp", "w") as handle:
+                handle.write(deck(process, temp, current, w, l, ng, kit_models))
+            output = subprocess.run(["ngspice", "-b", "sw.sp"], capture_output=True, text=True,
+                                    env=dict(os.environ, PDK="ihp-sg13g2")).stdout
+            values = {}
+            for line in output.split("\n"):
+                words = line.split()
+                if words[:1] == ["vgs"]:
+                    values.update(vgs=float(words[1]), vdss=float(words[3]), gm=float(words[5]))
+                if words[:1] == ["knee"]:
+                    values["knee"] = float(words[2])
+
+            # VGS and knee less the 0.5 V source
+            print(f"{process} {temp} C I={current * 1e6:.1f}uA W/L={w}/{l} ng={ng}: VGS={values['vgs'] - 0.5:.3f} "
+                  f"vdss={values['vdss']:.3f} gm/Id={values['gm'] / current:.2f} "
+                  f"knee(VDS)={values['knee'] - 0.5:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,49 +1,87 @@
-"""Run from the project root: python3 tools/sizing/unit_char.py (works in build/sizing/).
-Unit sizing characterisation of one-finger sg13_hv_nmos candidates (schematic, kit models).
-Per corner one ngspice run. Each candidate: a servo copy (drain held at 1.0 V by a 0 V-sensed source,
-gate fed by a current source I_m and a CCCS that draws I(drain): KCL forces I = I_m) read at .op
-(VGS, PSP's vth, vgt, vdss, gm); and a swept copy with the same gate, drain swept 0..1.0 V in 1 mV
-steps (knee = drain voltage where I = 0.99 I(1.0 V), linear interpolation)."""
-import os, shutil, subprocess, sys
-os.makedirs("build/sizing/char", exist_ok=True)
-shutil.copy(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/ngspice/.spiceinit", "build/sizing/.spiceinit")
-os.chdir("build/sizing")  # ngspice reads the kit's .spiceinit (OSDI models) from here
-KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/ngspice/models"
-CANDS = [(10,4.5),(8,5.5),(7,6.5),(6,8),(5,8),(5,9),(4.5,10),(5,10),(4,10),(4,12),(3.5,13),(3,15),(2.5,18)]
-CORNERS = [("tt",27,3.2e-6),("tt",27,3.584e-6),("ss",125,3.584e-6),("sf",125,3.584e-6),
-           ("ff",125,3.584e-6),("ss",-40,3.584e-6),("ff",-40,3.584e-6),("fs",-40,3.584e-6)]
-OPV = ["vth", "vgt", "vdss", "gm", "ids"]
-def deck(tag, proc, temp, im):
-    L = [f"* unit char {tag}", f".lib {KIT}/cornerMOShv.lib mos_{proc}", f".temp {temp}",
-         f".param im={im}", "vsw sw 0 1.0", "vone one 0 1.0"]
-    for i,(w,l) in enumerate(CANDS):
-        L += [f"vs{i} one ds{i} 0", f"ir{i} 0 g{i} {{im}}", f"fs{i} g{i} 0 vs{i} 1",
-              f"xs{i} ds{i} g{i} 0 0 sg13_hv_nmos w={w}u l={l}u ng=1 m=1",
-              f"vk{i} sw dk{i} 0", f"xk{i} dk{i} g{i} 0 0 sg13_hv_nmos w={w}u l={l}u ng=1 m=1"]
-    L += [".nodeset " + " ".join(f"v(g{i})=1.0" for i in range(len(CANDS))), ".control", "set num_threads=1", "op"]
-    for i in range(len(CANDS)):
-        L += [f"echo cand {i} vg $&v(g{i}) i $&i(vs{i}) " + " ".join(f"{v} $&@n.xs{i}.nsg13_hv_nmos[{v}]" for v in OPV)]
-    L += ["dc vsw 0 1.0 0.001", "set wr_singlescale", "set wr_vecnames",
-          f"wrdata char/sw_{tag}.txt " + " ".join(f"i(vk{i})" for i in range(len(CANDS))), ".endc", ".end"]
-    return "\n".join(L) + "\n"
-print("| corner | I_m uA | W/L um | WL um2 | VGS V | VT V | Vov V | vdss V | knee V | gm/Id 1/V |")
-print("|---|---|---|---|---|---|---|---|---|---|")
-for proc,temp,im in CORNERS:
-    tag = f"{proc}_{temp}_{im*1e6:.3f}"
-    open(f"char/d_{tag}.sp","w").write(deck(tag,proc,temp,im))
-    r = subprocess.run(["ngspice","-b",f"char/d_{tag}.sp"],capture_output=True,text=True,env=dict(os.environ,PDK="ihp-sg13g2"))
-    open(f"char/log_{tag}.txt","w").write(r.stdout + r.stderr)
-    if r.returncode or "rror" in r.stdout: print(r.stdout[-2000:]); sys.exit(1)
-    op = {}
-    for line in r.stdout.split("\n"):
-        w = line.split()
-        if w[:1] == ["cand"]:
-            op[int(w[1])] = {w[k]: float(w[k+1]) for k in range(2, len(w), 2)}
-    lines = open(f"char/sw_{tag}.txt").read().split("\n")
-    head = lines[0].split(); data = [list(map(float,l.split())) for l in lines[1:] if l.strip()]
-    for i,(w,l) in enumerate(CANDS):
-        c = head.index(f"i(vk{i})"); vsw = [d[0] for d in data]; ik = [d[c] for d in data]; i1 = ik[-1]
-        knee = next(vsw[k-1] + (0.99*i1-ik[k-1])/(ik[k]-ik[k-1])*(vsw[k]-vsw[k-1])
-                    for k in range(len(data)-1, 0, -1) if ik[k-1] < 0.99*i1 <= ik[k])
-        o = op[i]; assert abs(o["i"]/im - 1) < 1e-6 and abs(i1/im - 1) < 1e-3, (o, i1)
-        print(f"| {proc} {temp} C | {im*1e6:.3f} | {w}/{l} | {w*l:.1f} | {o['vg']:.3f} | {o['vth']:.3f} | {o['vgt']:.3f} | {o['vdss']:.3f} | {knee:.3f} | {o['gm']/o['ids']:.2f} |")
+"""Operating points and knees of one-finger sg13_hv_nmos unit candidates; run from the project root."""
+
+import os
+import shutil
+import subprocess
+import sys
+
+FOLDER = "build/sizing"
+CANDIDATES = [(10, 4.5), (8, 5.5), (7, 6.5), (6, 8), (5, 8), (5, 9), (4.5, 10), (5, 10), (4, 10), (4, 12),
+              (3.5, 13), (3, 15), (2.5, 18)]
+CORNERS = [("tt", 27, 3.2e-6), ("tt", 27, 3.584e-6), ("ss", 125, 3.584e-6), ("sf", 125, 3.584e-6),
+           ("ff", 125, 3.584e-6), ("ss", -40, 3.584e-6), ("ff", -40, 3.584e-6), ("fs", -40, 3.584e-6)]
+OPERATING_POINT = ["vth", "vgt", "vdss", "gm", "ids"]
+
+
+def deck(tag, process, temp, unit_current, kit_models):
+    """Each candidate twice: a servo copy at 1.0 V read at .op, and a copy swept on the same gate."""
+    lines = [f"* unit char {tag}", f".lib {kit_models}/cornerMOShv.lib mos_{process}", f".temp {temp}",
+             f".param im={unit_current}", "vsw sw 0 1.0", "vone one 0 1.0"]
+    for i, (w, l) in enumerate(CANDIDATES):
+        lines += [f"vs{i} one ds{i} 0", f"ir{i} 0 g{i} {{im}}", f"fs{i} g{i} 0 vs{i} 1",
+                  f"xs{i} ds{i} g{i} 0 0 sg13_hv_nmos w={w}u l={l}u ng=1 m=1",
+                  f"vk{i} sw dk{i} 0", f"xk{i} dk{i} g{i} 0 0 sg13_hv_nmos w={w}u l={l}u ng=1 m=1"]
+    lines += [".nodeset " + " ".join(f"v(g{i})=1.0" for i in range(len(CANDIDATES))),
+              ".control", "set num_threads=1", "op"]
+    for i in range(len(CANDIDATES)):
+        values = " ".join(f"{name} $&@n.xs{i}.nsg13_hv_nmos[{name}]" for name in OPERATING_POINT)
+        lines.append(f"echo cand {i} vg $&v(g{i}) i $&i(vs{i}) " + values)
+    lines += ["dc vsw 0 1.0 0.001", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata char/sw_{tag}.txt " + " ".join(f"i(vk{i})" for i in range(len(CANDIDATES))), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def knee_voltage(drain, current, full):
+    """Drain voltage where the current crosses 0.99 of its value at 1.0 V, linearly interpolated."""
+    return next(drain[k - 1]
+                + (0.99 * full - current[k - 1]) / (current[k] - current[k - 1]) * (drain[k] - drain[k - 1])
+                for k in range(len(drain) - 1, 0, -1) if current[k - 1] < 0.99 * full <= current[k])
+
+
+def main():
+    kit_models = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/ngspice/models"
+    os.makedirs(os.path.join(FOLDER, "char"), exist_ok=True)
+    shutil.copy(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/ngspice/.spiceinit", os.path.join(FOLDER, ".spiceinit"))
+    os.chdir(FOLDER)
+
+    print("| corner | I_m uA | W/L um | WL um2 | VGS V | VT V | Vov V | vdss V | knee V | gm/Id 1/V |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    for process, temp, unit_current in CORNERS:
+        tag = f"{process}_{temp}_{unit_current * 1e6:.3f}"
+        with open(f"char/d_{tag}.sp", "w") as handle:
+            handle.write(deck(tag, process, temp, unit_current, kit_models))
+        result = subprocess.run(["ngspice", "-b", f"char/d_{tag}.sp"], capture_output=True, text=True,
+                                env=dict(os.environ, PDK="ihp-sg13g2"))
+        with open(f"char/log_{tag}.txt", "w") as handle:
+            handle.write(result.stdout + result.stderr)
+        if result.returncode or "rror" in result.stdout:
+            print(result.stdout[-2000:])
+            sys.exit(1)
+
+        # operating points
+        points = {}
+        for line in result.stdout.split("\n"):
+            words = line.split()
+            if words[:1] == ["cand"]:
+                points[int(words[1])] = {words[k]: float(words[k + 1]) for k in range(2, len(words), 2)}
+
+        # swept copies
+        with open(f"char/sw_{tag}.txt") as handle:
+            lines = handle.read().split("\n")
+        head = lines[0].split()
+        data = [list(map(float, line.split())) for line in lines[1:] if line.strip()]
+        drain = [row[0] for row in data]
+        for i, (w, l) in enumerate(CANDIDATES):
+            column = head.index(f"i(vk{i})")
+            current = [row[column] for row in data]
+            full = current[-1]
+            knee = knee_voltage(drain, current, full)
+            point = points[i]
+            assert abs(point["i"] / unit_current - 1) < 1e-6 and abs(full / unit_current - 1) < 1e-3, (point, full)
+            print(f"| {process} {temp} C | {unit_current * 1e6:.3f} | {w}/{l} | {w * l:.1f} | {point['vg']:.3f} "
+                  f"| {point['vth']:.3f} | {point['vgt']:.3f} | {point['vdss']:.3f} | {knee:.3f} "
+                  f"| {point['gm'] / point['ids']:.2f} |")
+
+
+if __name__ == "__main__":
+    main()
