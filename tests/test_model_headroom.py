@@ -47,7 +47,7 @@ def test_stack_hand_calculation(tmp_path):
     # master switch: 0.800063 - 0.440838 - 0.159053 = 0.200172 V
     assert stack.nodes["unit drain"] == pytest.approx(0.440838, abs=1e-6)
     assert stack.nodes["ladder input"] == pytest.approx(0.800063, abs=1e-6)
-    margins = {m.device: m for m in stack.margins}
+    margins = {margin.device: margin for margin in stack.margins}
     assert margins["master switch"].margin == pytest.approx(0.200172, abs=1e-6)
     assert margins["unit"].vds == pytest.approx(0.440838, abs=1e-6)
     # ladder nodes rise away from the input; every leg switch alike
@@ -60,10 +60,10 @@ def test_stack_hand_calculation(tmp_path):
 
 def test_margin_just_below_zero_fails(tmp_path):
     table = devicefit.load_table(_table(tmp_path))
-    base = {m.device: m for m in headroom.stack(TT, 3.2e-6, table).margins}["switch 16"].margin
+    base = {margin.device: margin for margin in headroom.stack(TT, 3.2e-6, table).margins}["switch 16"].margin
     for step, failing in ((-0.001, True), (0.001, False)):
         stack = headroom.stack(TT, 3.2e-6, table, iout=headroom.IOUT - base + step)
-        names = {m.device for m in stack.failing()}
+        names = {margin.device for margin in stack.failing()}
         assert (names == {f"switch {name}" for name in headroom.LEGS}) is failing
         assert not failing or headroom.least(stack.margins).margin == pytest.approx(-0.001, abs=1e-9)
         assert failing or not names
@@ -85,13 +85,13 @@ def test_committed_table_covers_the_locked_corners():
             devicefit.device(table, name, corner.process, corner.temp, geometry)
 
 
-def test_typical_stack_near_the_plan():
-    rows = {s.corner.name: s for s in headroom.stacks()}
+def test_typical_stack_near_its_design_voltages():
+    rows = {stack.corner.name: stack for stack in headroom.stacks()}
     tt = rows["tt"]
     assert tt.nodes["unit drain"] == pytest.approx(0.56, abs=0.02)
     assert tt.nodes["ladder input"] == pytest.approx(0.82, abs=0.02)
     assert tt.nodes["leg drain"] == pytest.approx(1.24, abs=0.02)
-    assert all(not s.failing() for s in rows.values())
+    assert all(not stack.failing() for stack in rows.values())
 
 
 def test_missing_device_or_geometry_fails(tmp_path):

@@ -20,7 +20,9 @@ HEADER = ("# gds_id: gds/Id at VSD = 0.5;1;1.5;2;2.5;3 V\n"
 
 
 def write_table(tmp_path, bottom_lam=0.002, top_lam=0.004, rows=None):
-    flat = lambda lam: ";".join([f"{lam}"] * 6)  # noqa: E731
+    def flat(lam):
+        return ";".join([f"{lam}"] * 6)
+
     rows = rows or [f"tt,bottom,20,10,3.2e-06,1.0,0.7,0.25,5.5,{flat(bottom_lam)}",
                     f"tt,top,20,5,3.2e-06,0.9,0.7,0.2,8.0,{flat(top_lam)}"]
     path = tmp_path / "units.csv"
@@ -31,12 +33,12 @@ def write_table(tmp_path, bottom_lam=0.002, top_lam=0.004, rows=None):
 def test_simple_by_hand(tmp_path):
     units = mirror.read_table(write_table(tmp_path))["tt"]
     # VSD: 1.0 V on the diode, 3.3 - 1.2 = 2.1 V on the output; 0.002/V x 1.1 V = 0.22 %
-    f = mirror.figures("simple", units, 3.3)
-    assert f.error_pct == pytest.approx(0.22)
+    figures = mirror.figures("simple", units, 3.3)
+    assert figures.error_pct == pytest.approx(0.22)
     assert mirror.supply_change_pct("simple", units) == pytest.approx(0.12)
-    assert f.rout == pytest.approx(1 / (0.002 * 3.2e-6))
-    assert f.vin == pytest.approx(2.3)
-    assert f.compliance == pytest.approx(3.05)
+    assert figures.rout == pytest.approx(1 / (0.002 * 3.2e-6))
+    assert figures.vin == pytest.approx(2.3)
+    assert figures.compliance == pytest.approx(3.05)
 
 
 def test_cascode_and_wilson_by_hand(tmp_path):
@@ -44,10 +46,10 @@ def test_cascode_and_wilson_by_hand(tmp_path):
     # output top VSD 3.3 - 1.0 - 1.2 = 1.1 V against its diode's 0.9 V: VSG shift 0.004 x 0.2 / 8 = 1e-4 V;
     # the bottom drains move apart by that: 0.002/V x 1e-4 V = 2e-7 = 2e-5 %
     for kind in ("cascode", "wilson"):
-        f = mirror.figures(kind, units, 3.3)
-        assert f.error_pct == pytest.approx(2e-5)
-        assert f.rout == pytest.approx(8 / (0.004 * 0.002 * 3.2e-6))
-        assert f.vin == pytest.approx(1.4)
+        figures = mirror.figures(kind, units, 3.3)
+        assert figures.error_pct == pytest.approx(2e-5)
+        assert figures.rout == pytest.approx(8 / (0.004 * 0.002 * 3.2e-6))
+        assert figures.vin == pytest.approx(1.4)
     assert mirror.figures("cascode", units, 3.3).compliance == pytest.approx(3.3 - 0.25 - 0.2)
     assert mirror.figures("wilson", units, 3.3).compliance == pytest.approx(3.3 - 1.0 - 0.2)
     # output higher than the diode point: the sign turns

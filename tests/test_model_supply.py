@@ -33,24 +33,24 @@ def test_limits_file():
     corners, limit = supply.load_limits()
     assert limit == 600
     assert len(corners) == 7 and corners[0] == supply.Corner("tt", "tt", "typ", 3.3, 27.0)
-    assert {c.res for c in corners} == {"typ", "bcs", "wcs"}
+    assert {corner.res for corner in corners} == {"typ", "bcs", "wcs"}
 
 
 def test_hand_calculation(kit):
     # one rppd segment, w = 1 um, l = 1012 um, at typ, 27 C: 260 * 1012 / 1.012 + 2 * 35 = 260070 Ohm;
     # I_REF = 1.2 / 260070 = 4.614142 uA; 127 + 4 + 1 = 132 of them: 609.0668 uA, 9.0668 uA over 600
     geometry = drift.Geometry((drift.Segment("rppd", 1, 1012),))
-    b = supply.budget(supply.Corner("tt", "tt", "typ", 3.3, 27.0), 600.0, geometry, kit)
-    assert b.i_ref == pytest.approx(4.614142, abs=1e-6)
-    assert b.groups == pytest.approx(127 * 4.614142, abs=1e-4)
-    assert b.replica == pytest.approx(4 * 4.614142, abs=1e-5)
-    assert b.fixed == pytest.approx(609.0668, abs=1e-3)
-    assert b.left == pytest.approx(-9.0668, abs=1e-3)
-    assert not b.passes
+    budget = supply.budget(supply.Corner("tt", "tt", "typ", 3.3, 27.0), 600.0, geometry, kit)
+    assert budget.i_ref == pytest.approx(4.614142, abs=1e-6)
+    assert budget.groups == pytest.approx(127 * 4.614142, abs=1e-4)
+    assert budget.replica == pytest.approx(4 * 4.614142, abs=1e-5)
+    assert budget.fixed == pytest.approx(609.0668, abs=1e-3)
+    assert budget.left == pytest.approx(-9.0668, abs=1e-3)
+    assert not budget.passes
 
 
-def test_master_at_bcs_cold_as_the_plan_says(kit, chosen):
-    rows = {b.corner.name: b for b in supply.budgets(kit=kit, geometry=chosen)}
+def test_master_at_bcs_cold(kit, chosen):
+    rows = {budget.corner.name: budget for budget in supply.budgets(kit=kit, geometry=chosen)}
     cold = rows["ss_resbcs_3v0_m40"]
     assert cold.groups == pytest.approx(456, abs=1.0)
     assert cold.left == pytest.approx(125.9, abs=0.2)

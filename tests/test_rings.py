@@ -7,38 +7,38 @@ from loris import geom, pdk, rings
 
 
 def ring_layout(kind):
-    ly = db.Layout()
-    ly.dbu = pdk.DBU
-    top = ly.create_cell("ring_" + kind)
-    cv = geom.Canvas(ly, top)
-    outer = rings.guard_ring(cv, 0, 0, 10, 6, supply="VDD" if kind == "ntap" else "VSS", kind=kind)
-    return ly, top, outer
+    layout = db.Layout()
+    layout.dbu = pdk.DBU
+    top = layout.create_cell("ring_" + kind)
+    canvas = geom.Canvas(layout, top)
+    outer = rings.guard_ring(canvas, 0, 0, 10, 6, supply="VDD" if kind == "ntap" else "VSS", kind=kind)
+    return layout, top, outer
 
 
-def region(ly, top, name):
-    return db.Region(top.begin_shapes_rec(ly.layer(*pdk.LAYERS[name]))).merged()
+def region(layout, top, name):
+    return db.Region(top.begin_shapes_rec(layout.layer(*pdk.LAYERS[name]))).merged()
 
 
 @pytest.mark.parametrize("kind", ["ptap", "ntap"])
 def test_ring_is_one_closed_loop(kind):
-    ly, top, outer = ring_layout(kind)
+    layout, top, outer = ring_layout(kind)
     for layer in ("Activ", "Metal1"):
-        r = region(ly, top, layer)
-        assert r.count() == 1
-        poly = next(iter(r.each()))
+        merged = region(layout, top, layer)
+        assert merged.count() == 1
+        poly = next(iter(merged.each()))
         assert poly.holes() == 1
-    assert not region(ly, top, "Cont").is_empty()
+    assert not region(layout, top, "Cont").is_empty()
     if kind == "ntap":
-        nw = region(ly, top, "NWell")
-        assert nw.bbox().left <= geom.dbu(outer[0] - rings.NW_ENC)
-        assert region(ly, top, "pSD").is_empty()
+        nwell = region(layout, top, "NWell")
+        assert nwell.bbox().left <= geom.dbu(outer[0] - rings.NW_ENC)
+        assert region(layout, top, "pSD").is_empty()
     else:
-        assert region(ly, top, "NWell").is_empty()
-        assert not region(ly, top, "pSD").is_empty()
+        assert region(layout, top, "NWell").is_empty()
+        assert not region(layout, top, "pSD").is_empty()
 
 
 def test_unknown_kind_refused():
-    ly = db.Layout()
-    cv = geom.Canvas(ly, ly.create_cell("x"))
+    layout = db.Layout()
+    canvas = geom.Canvas(layout, layout.create_cell("x"))
     with pytest.raises(ValueError, match="unknown tie kind 'nokind'"):
-        rings.guard_ring(cv, 0, 0, 5, 5, kind="nokind")
+        rings.guard_ring(canvas, 0, 0, 5, 5, kind="nokind")
