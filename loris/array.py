@@ -1,25 +1,4 @@
-"""Unit arrays: groups of identical unit transistors on a grid of slots, with a
-centroid pattern, dummy rows, substrate-tie strips, a guard ring and channel routing.
-
-Description (a dict):
-    name      cell name
-    kit       "ihp-sg13g2"
-    device    "sg13_hv_nmos"
-    w, l      unit width and length in um; fingers: 1 (the only count drawn so far)
-    groups    {key: {"net": drain net, "units": count}}; the key is the pattern token
-    dummy     pattern token of a dummy unit (gate, drain and source on `source`)
-    source    source net and substrate (VSS); gate: the active units' gate net (VGM)
-    pattern   rows of tokens, top row first (a list of lists of keys)
-    dummy_rows  rings of dummy units drawn around the pattern
-    gap       Activ-to-Activ space between units in a row, um
-
-A pattern whose groups cannot be centred within one grid step is refused.
-Layout: every unit is the kit's nmosHV PCell. Below every row runs a channel of
-Metal2 tracks (router.left_edge) and then a p+ tie strip (latch-up rule LU.b); each
-unit sends Metal1 stubs down: its gate to the gate track, its drain to its group's
-track, its source to the tie strip. Tracks leave the array on the left through the
-guard ring to vertical Metal3 trunks, one per net, labelled with the net's name.
-"""
+"""Unit arrays of one-finger sg13_hv_nmos units on a centred slot pattern."""
 
 import klayout.db as db
 
@@ -33,173 +12,172 @@ TRUNK_PITCH = 0.80
 VIA_END = TRACK_W / 2 + 0.05  # half a via pad plus an end cap
 
 
-def check_centrable(desc, px, py):
+def check_centrable(description, px, py):
     """Refuse a description whose pattern cannot be centred at pitches px, py in um."""
-    check_centred(centred_groups(desc["pattern"], desc["groups"], desc["dummy"]), px, py)
+    offsets = centred_groups(description["pattern"], description["groups"], description["dummy"])
+    check_centred(offsets, px, py)
 
 
 class UnitArray:
-    def __init__(self, desc):
-        self.d = desc
-        pdk.check_kit(desc.get("kit", pdk.KIT))
-        if desc["device"] != "sg13_hv_nmos":
-            raise ValueError(f"unit arrays of {desc['device']!r} are not drawn yet")
-        if desc.get("fingers", 1) != 1:
+    def __init__(self, description):
+        self.description = description
+        pdk.check_kit(description.get("kit", pdk.KIT))
+        if description["device"] != "sg13_hv_nmos":
+            raise ValueError(f"unit arrays of {description['device']!r} are not drawn yet")
+        if description.get("fingers", 1) != 1:
             raise ValueError("only one-finger units are drawn so far")
-        self.w, self.l = pdk.snap(desc["w"]), pdk.snap(desc["l"])
+        self.w, self.l = pdk.snap(description["w"]), pdk.snap(description["l"])
         if self.l < pdk.RULES["Gat.a3"]:
             raise ValueError(f"L = {self.l} um is below Gat.a3 ({pdk.RULES['Gat.a3']} um)")
-        self.nd = desc.get("dummy_rows", 1)
-        pat = desc["pattern"]
-        nd, dm = self.nd, desc["dummy"]
-        cols = len(pat[0]) + 2 * nd
-        self.slots = [[dm] * cols for _ in range(nd)]
-        self.slots += [[dm] * nd + list(row) + [dm] * nd for row in pat]
-        self.slots += [[dm] * cols for _ in range(nd)]
-        self.rows, self.cols = len(self.slots), cols
-        self.gap = desc.get("gap", 1.0)
+
+        # pattern inside its rings of dummies
+        dummy, ring = description["dummy"], description.get("dummy_rows", 1)
+        self.dummy, self.dummy_rows = dummy, ring
+        pattern = description["pattern"]
+        columns = len(pattern[0]) + 2 * ring
+        self.slots = [[dummy] * columns for _ in range(ring)]
+        self.slots += [[dummy] * ring + list(row) + [dummy] * ring for row in pattern]
+        self.slots += [[dummy] * columns for _ in range(ring)]
+        self.rows, self.cols = len(self.slots), columns
+
         # unit geometry in the PCell's frame, Activ from (0, 0)
-        unit = devices.outline(desc["device"], self.w, self.l)
-        self.xs = pdk.snap(unit.source.center().x)
-        self.xd = pdk.snap(unit.drain.center().x)
-        self.xg = pdk.snap(unit.gate.center().x)
-        self.act_w = pdk.snap(unit.activ.width())
+        unit = devices.outline(description["device"], self.w, self.l)
+        self.source_x = pdk.snap(unit.source.center().x)
+        self.drain_x = pdk.snap(unit.drain.center().x)
+        self.gate_x = pdk.snap(unit.gate.center().x)
+        self.activ_width = pdk.snap(unit.activ.width())
         self.poly_bottom, self.poly_top = pdk.snap(unit.gate.bottom), pdk.snap(unit.gate.top)
-        self.px = pdk.snap(self.act_w + self.gap)
-        self.xl = -self.gap / 2 - 0.2  # left end of the tie strips, the ring's inner edge
-        self.net_of = {k: g["net"] for k, g in desc["groups"].items()}
-        self.gate = desc["gate"]
-        self.vss = desc["source"]
+        self.gap = description.get("gap", 1.0)
+        self.px = pdk.snap(self.activ_width + self.gap)
+        self.strip_left = -self.gap / 2 - 0.2  # also the ring's inner edge
+
+        self.net_of = {key: group["net"] for key, group in description["groups"].items()}
+        self.gate = description["gate"]
+        self.vss = description["source"]
         self._plan_channels()
 
-    # -- channels ------------------------------------------------------------
     def _pins(self, r):
         pins = []
-        for c, tok in enumerate(self.slots[r]):
-            if tok == self.d["dummy"]:
+        for c, token in enumerate(self.slots[r]):
+            if token == self.dummy:
                 continue
             x0 = c * self.px
-            pins.append((x0 + self.xg, self.gate))
-            pins.append((x0 + self.xd, self.net_of[tok]))
+            pins.append((x0 + self.gate_x, self.gate))
+            pins.append((x0 + self.drain_x, self.net_of[token]))
         return pins
 
     def _plan_channels(self):
         self.channels = []
-        ntr = 0
+        tracks = 0
         for r in range(self.rows):
-            segs, n = router.left_edge(self._pins(r), exit_x=-2.0)
-            self.channels.append(segs)
-            ntr = max(ntr, n)
-        self.ntracks = ntr
-        w = self.w
-        # vertical plan of one slot, y downwards from the unit's Activ bottom (0)
+            segments, count = router.left_edge(self._pins(r), exit_x=-2.0)
+            self.channels.append(segments)
+            tracks = max(tracks, count)
+        self.tracks = tracks
+
+        # vertical plan of a slot, y = 0 at the unit's Activ bottom
         self.y_track0 = -1.0
-        self.y_last = self.y_track0 - (ntr - 1) * TRACK_PITCH if ntr else -0.6
-        self.y_tie_top = pdk.snap(self.y_last - VIA_END - 0.30)
-        self.y_tie_bot = pdk.snap(self.y_tie_top - rings.TIE_W)
+        y_last = self.y_track0 - (tracks - 1) * TRACK_PITCH if tracks else -0.6
+        self.y_tie_top = pdk.snap(y_last - VIA_END - 0.30)
+        self.y_tie_bottom = pdk.snap(self.y_tie_top - rings.TIE_W)
         # next row's Activ top: pSD edge plus pSD.j1 and margin
-        self.py = pdk.snap(w - (self.y_tie_bot - rings.PSD_ENC - pdk.RULES["pSD.j1"] - 0.10))
-        check_centrable(self.d, self.px, self.py)
+        next_top = self.y_tie_bottom - rings.PSD_ENC - pdk.RULES["pSD.j1"] - 0.10
+        self.py = pdk.snap(self.w - next_top)
+        check_centrable(self.description, self.px, self.py)
 
-    def track_y(self, r, t):
-        return pdk.snap(-r * self.py + self.y_track0 - t * TRACK_PITCH)
+    def track_y(self, r, track):
+        return pdk.snap(-r * self.py + self.y_track0 - track * TRACK_PITCH)
 
-    # -- drawing ---------------------------------------------------------------
     def draw(self, layout=None):
-        d = self.d
-        ly = layout or db.Layout()
-        ly.dbu = pdk.DBU
-        top = ly.create_cell(d["name"])
-        cv = geom.Canvas(ly, top)
-        unit = devices.pcell(ly, d["device"], w=self.w, l=self.l, ng="1")
-        self._trunk_span = {}
-        nets_seen = set()
+        layout = layout or db.Layout()
+        layout.dbu = pdk.DBU
+        top = layout.create_cell(self.description["name"])
+        canvas = geom.Canvas(layout, top)
+        unit = devices.pcell(layout, self.description["device"], w=self.w, l=self.l, ng="1")
+        self._trunk_bottom = {}
         for r, row in enumerate(self.slots):
-            for c, tok in enumerate(row):
+            for c, token in enumerate(row):
                 x0, y0 = c * self.px, -r * self.py
                 top.insert(db.CellInstArray(unit.cell_index(), db.Trans(geom.dbu(x0), geom.dbu(y0))))
-                self._unit_wiring(cv, r, c, tok, x0, y0)
-            self._channel(cv, r, nets_seen)
-        # tie strips below every row, joined to the ring
-        xl = self.xl
-        xr = (self.cols - 1) * self.px + self.act_w + self.gap / 2 + 0.2
+                self._unit_wiring(canvas, r, token, x0, y0)
+            self._channel(canvas, r)
+
+        # tie strips below every row, their ends on the ring
+        left = self.strip_left
+        right = (self.cols - 1) * self.px + self.activ_width + self.gap / 2 + 0.2
         for r in range(self.rows):
             y0 = -r * self.py
-            rings.tie_strip(cv, xl, y0 + self.y_tie_bot, xr, y0 + self.y_tie_top)
+            rings.tie_strip(canvas, left, y0 + self.y_tie_bottom, right, y0 + self.y_tie_top)
         # above the top row: gate end cap, pSD.j1 and margin, the ring's pSD
         top_y = self.poly_top + pdk.RULES["pSD.j1"] + 0.05 + rings.PSD_ENC
-        bot_y = -(self.rows - 1) * self.py + self.y_tie_bot
-        # the ring's inner edge meets the ends of the strips
-        outer = rings.guard_ring(cv, xl, bot_y, xr, top_y, supply=self.vss)
+        bottom_y = -(self.rows - 1) * self.py + self.y_tie_bottom
+        outer = rings.guard_ring(canvas, left, bottom_y, right, top_y, supply=self.vss)
         X1, Y1, X2, Y2 = outer
-        cv.box("ThickGateOx", X1 - 0.4, Y1 - 0.4, X2 + 0.4, Y2 + 0.4)
-        self._trunks(cv, X1, Y2, nets_seen)
+        canvas.box("ThickGateOx", X1 - 0.4, Y1 - 0.4, X2 + 0.4, Y2 + 0.4)
+        self._trunks(canvas, Y2)
         self.outer = outer
-        return ly, top
+        return layout, top
 
-    def _unit_wiring(self, cv, r, c, tok, x0, y0):
+    def _unit_wiring(self, canvas, r, token, x0, y0):
         """Gate contact and the three Metal1 stubs of one unit."""
-        xg = x0 + self.xg
-        cv.box("GatPoly", xg - 0.2, y0 - 0.6, xg + 0.2, y0 + self.poly_bottom)
-        cv.contact(xg, y0 - 0.41)
+        gate_x = x0 + self.gate_x
+        canvas.box("GatPoly", gate_x - 0.2, y0 - 0.6, gate_x + 0.2, y0 + self.poly_bottom)
+        canvas.contact(gate_x, y0 - 0.41)
         tie = y0 + self.y_tie_top - 0.1  # into the strip's Metal1
-        h = STUB_W / 2
-        if tok == self.d["dummy"]:
-            for x in (x0 + self.xs, xg, x0 + self.xd):
-                cv.box("Metal1", x - h, y0 + (0.3 if x != xg else -0.26), x + h, tie)
+        half = STUB_W / 2
+        if token == self.dummy:
+            for x in (x0 + self.source_x, gate_x, x0 + self.drain_x):
+                canvas.box("Metal1", x - half, y0 + (0.3 if x != gate_x else -0.26), x + half, tie)
             return
-        # source to the tie strip
-        cv.box("Metal1", x0 + self.xs - h, y0 + 0.3, x0 + self.xs + h, tie)
-        for x, net in ((xg, self.gate), (x0 + self.xd, self.net_of[tok])):
-            seg = next(s for s in self.channels[r] if s.net == net)
-            yt = self.track_y(r, seg.track)
-            ytop = y0 - 0.26 if x == xg else y0 + 0.3
-            cv.box("Metal1", x - h, ytop, x + h, yt - h)
-            cv.via("Metal1", x, yt)
 
-    def _channel(self, cv, r, nets_seen):
-        trunk = self._trunk_x
-        for seg in self.channels[r]:
-            yt = self.track_y(r, seg.track)
-            xt = trunk(seg.net)
-            x1 = min(xt, min(seg.pins)) - VIA_END
-            x2 = max(seg.pins) + VIA_END
-            cv.box("Metal2", x1, yt - TRACK_W / 2, x2, yt + TRACK_W / 2)
-            cv.via("Metal2", xt, yt)
-            nets_seen.add(seg.net)
-            self._trunk_span.setdefault(seg.net, [yt, yt])
-            lo, hi = self._trunk_span[seg.net]
-            self._trunk_span[seg.net] = [min(lo, yt), max(hi, yt)]
+        source_x = x0 + self.source_x
+        canvas.box("Metal1", source_x - half, y0 + 0.3, source_x + half, tie)
+        for x, net in ((gate_x, self.gate), (x0 + self.drain_x, self.net_of[token])):
+            segment = next(s for s in self.channels[r] if s.net == net)
+            y_track = self.track_y(r, segment.track)
+            y_start = y0 - 0.26 if x == gate_x else y0 + 0.3
+            canvas.box("Metal1", x - half, y_start, x + half, y_track - half)
+            canvas.via("Metal1", x, y_track)
+
+    def _channel(self, canvas, r):
+        for segment in self.channels[r]:
+            y_track = self.track_y(r, segment.track)
+            x_trunk = self._trunk_x(segment.net)
+            x1 = min(x_trunk, min(segment.pins)) - VIA_END
+            x2 = max(segment.pins) + VIA_END
+            canvas.box("Metal2", x1, y_track - TRACK_W / 2, x2, y_track + TRACK_W / 2)
+            canvas.via("Metal2", x_trunk, y_track)
+            bottom = self._trunk_bottom.get(segment.net, y_track)
+            self._trunk_bottom[segment.net] = min(bottom, y_track)
 
     @property
     def trunk_nets(self):
-        return [self.gate] + [g["net"] for g in self.d["groups"].values()]
+        return [self.gate] + [group["net"] for group in self.description["groups"].values()]
 
     def _trunk_x(self, net):
         k = self.trunk_nets.index(net)
-        ring_left = self.xl - 2 * rings.TIE_W - rings.PSD_ENC
+        ring_left = self.strip_left - 2 * rings.TIE_W - rings.PSD_ENC
         return pdk.snap(ring_left - 1.2 - k * TRUNK_PITCH)
 
-    def _trunks(self, cv, X1, Y2, nets_seen):
-        h = TRACK_W / 2
-        ytop = pdk.snap(Y2 + 1.0)
+    def _trunks(self, canvas, Y2):
+        half = TRACK_W / 2
+        y_top = pdk.snap(Y2 + 1.0)
         for net in self.trunk_nets:
-            if net not in nets_seen:
+            if net not in self._trunk_bottom:
                 continue
             x = self._trunk_x(net)
-            lo, _ = self._trunk_span[net]
-            cv.box("Metal3", x - h, lo - h, x + h, ytop)
-            cv.label("Metal3", net, x, ytop - 0.25, pin_box=(x - h, ytop - 0.5, x + h, ytop))
+            canvas.box("Metal3", x - half, self._trunk_bottom[net] - half, x + half, y_top)
+            pin = (x - half, y_top - 0.5, x + half, y_top)
+            canvas.label("Metal3", net, x, y_top - 0.25, pin_box=pin)
 
-    # -- views -----------------------------------------------------------------
     def intent(self):
-        """What was asked for (groups, nets, ring and its outer box as drawn by
-        draw()); the checks read what was drawn from the GDS."""
-        d = self.d
+        """What was asked for, and the ring's outer box as drawn; the checks read the rest
+        from the GDS."""
+        groups = self.description["groups"].values()
         return {
-            "cell": d["name"],
+            "cell": self.description["name"],
             "grid": pdk.GRID,
-            "groups": {g["net"]: g["units"] for g in d["groups"].values()},
+            "groups": {group["net"]: group["units"] for group in groups},
             "gate_net": self.gate,
             "dummy_net": self.vss,
             "nets": self.trunk_nets + [self.vss],
@@ -208,22 +186,23 @@ class UnitArray:
         }
 
     def netlist(self, ports):
-        """SPICE subcircuit written from the description (never from the layout)."""
-        d = self.d
-        lines = [f".subckt {d['name']} " + " ".join(ports)]
+        """SPICE subcircuit written from the description, never from the layout."""
+        name = self.description["name"]
+        model = devices.model(self.description["device"])
+        lines = [f".subckt {name} " + " ".join(ports)]
         for r, row in enumerate(self.slots):
-            for c, tok in enumerate(row):
-                if tok == d["dummy"]:
-                    dr, g = self.vss, self.vss
+            for c, token in enumerate(row):
+                if token == self.dummy:
+                    drain, gate = self.vss, self.vss
                 else:
-                    dr, g = self.net_of[tok], self.gate
-                lines.append(f"XU{c}_{r} {dr} {g} {self.vss} {self.vss} {devices.model(d['device'])} "
+                    drain, gate = self.net_of[token], self.gate
+                lines.append(f"XU{c}_{r} {drain} {gate} {self.vss} {self.vss} {model} "
                              f"w={self.w:g}u l={self.l:g}u ng=1 m=1")
-        lines.append(f".ends {d['name']}")
+        lines.append(f".ends {name}")
         return "\n".join(lines) + "\n"
 
 
-def build(desc, gds, spice=None, intent=None, ports=None):
-    arr = UnitArray(desc)
-    return geom.write_views(arr, desc["name"], "loris.array", gds, spice, intent,
-                            ports or (arr.trunk_nets + [arr.vss]))
+def build(description, gds, spice=None, intent=None, ports=None):
+    unit_array = UnitArray(description)
+    return geom.write_views(unit_array, description["name"], "loris.array", gds, spice, intent,
+                            ports or (unit_array.trunk_nets + [unit_array.vss]))

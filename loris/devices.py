@@ -1,10 +1,4 @@
-"""The kit's SG13_dev PCells, loaded into plain klayout.db with string parameters.
-
-The IHP PCell library is written against KLayout's application module `pya`; in a
-standalone Python the same API is `klayout.db`, so it is registered under that name
-before the library is imported. Parameters are given as strings, as the kit expects
-('5u', not 5e-6).
-"""
+"""The kit's SG13_dev PCells in plain klayout.db."""
 
 import atexit
 import collections
@@ -29,36 +23,37 @@ DEVICES = {
 
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
-_LIB = None
+_LIBRARY = None
 
 
 def kit_path():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise RuntimeError("PDK_ROOT is not set: loris needs the ihp-sg13g2 kit under it")
+        raise pdk.KitError(f"PDK_ROOT is not set: loris needs the {pdk.KIT} kit under it")
     path = os.path.join(root, pdk.KIT, "libs.tech", "klayout")
     if not os.path.isdir(path):
-        raise RuntimeError(f"kit {pdk.KIT} not found under PDK_ROOT={root}")
+        raise pdk.KitError(f"kit {pdk.KIT} not found under PDK_ROOT={root}")
     return path
 
 
 def library():
     """Load SG13_dev once and return it."""
-    global _LIB
-    if _LIB is not None:
-        return _LIB
-    lib = db.Library.library_by_name("SG13_dev")
-    if lib is None:
+    global _LIBRARY
+    if _LIBRARY is not None:
+        return _LIBRARY
+    loaded = db.Library.library_by_name("SG13_dev")
+    if loaded is None:
         base = kit_path()
+        # the kit's library imports pya, KLayout's application module; klayout.db has
+        # the same API
         sys.modules.setdefault("pya", db)
-        for sub in ("python", os.path.join("python", "pycell4klayout-api", "source", "python")):
-            p = os.path.join(base, sub)
-            if p not in sys.path:
-                sys.path.insert(0, p)
-        # The kit's library writes each preprocessed PCell module to a fixed name in the
-        # temporary folder (<module>_pre.py) and deletes it; two builds at once (signoff's
-        # faults run in parallel) would delete each other's files. Each process loads it
-        # through a temporary folder of its own.
+        for folder in ("python", os.path.join("python", "pycell4klayout-api", "source", "python")):
+            path = os.path.join(base, folder)
+            if path not in sys.path:
+                sys.path.insert(0, path)
+        # load through a temporary folder of our own: the kit's library writes each
+        # preprocessed PCell module to a fixed name there (<module>_pre.py) and deletes
+        # it, so builds running at once would delete each other's files
         private = tempfile.mkdtemp(prefix="loris-pcells-")
         atexit.register(shutil.rmtree, private, True)
         saved, tempfile.tempdir = tempfile.tempdir, private
@@ -66,36 +61,32 @@ def library():
             import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
         finally:
             tempfile.tempdir = saved
-        lib = db.Library.library_by_name("SG13_dev")
-    if lib is None:
+        loaded = db.Library.library_by_name("SG13_dev")
+    if loaded is None:
         raise RuntimeError("the kit's PCell library SG13_dev did not load")
-    _LIB = lib
-    return lib
+    _LIBRARY = loaded
+    return loaded
 
 
 def um(value):
-    """A length in um as the kit's string parameter ('5u')."""
-    v = pdk.snap(value)
-    return f"{v:g}u"
+    """A length in um as the kit's string parameter ('5u', not 5e-6)."""
+    return f"{pdk.snap(value):g}u"
 
 
 def pcell(layout, device, kit=pdk.KIT, **params):
-    """A PCell variant of `device` in `layout`, with string parameters.
-
-    Unknown devices and kits are refused with a clear error.
-    """
+    """A PCell variant of `device` in `layout`; lengths in um become the kit's strings."""
     pdk.check_kit(kit)
     if device not in DEVICES:
         raise ValueError(f"unknown device {device!r}: loris knows {', '.join(sorted(DEVICES))}")
     library()
     name = DEVICES[device][0]
-    sparams = {k: (v if isinstance(v, str) else um(v) if k in ("w", "l", "b", "ws") else str(v))
+    strings = {k: (v if isinstance(v, str) else um(v) if k in ("w", "l", "b", "ws") else str(v))
                for k, v in params.items()}
     if layout.technology_name != "sg13g2":
         layout.technology_name = "sg13g2"
-    cell = layout.create_cell(name, "SG13_dev", sparams)
+    cell = layout.create_cell(name, "SG13_dev", strings)
     if cell is None:
-        raise RuntimeError(f"SG13_dev did not draw {name} with {sparams}")
+        raise RuntimeError(f"SG13_dev did not draw {name} with {strings}")
     return cell
 
 
@@ -110,15 +101,16 @@ def outline(device, w, l):
     layout.dbu = pdk.DBU
     cell = pcell(layout, device, w=w, l=l, ng="1")
 
-    def region(name):
-        return db.Region(cell.begin_shapes_rec(layout.layer(*pdk.LAYERS[name])))
+    def boxes(name):
+        region = db.Region(cell.begin_shapes_rec(layout.layer(*pdk.LAYERS[name]))).merged()
+        return sorted((polygon.bbox().to_dtype(pdk.DBU) for polygon in region.each()),
+                      key=lambda box: box.left)
 
-    pins = sorted((p.bbox().to_dtype(pdk.DBU) for p in region("Metal1").merged().each()),
-                  key=lambda box: box.left)
-    if len(pins) != 2:
-        raise RuntimeError(f"{DEVICES[device][0]} drew {len(pins)} Metal1 pins, not a source and a drain")
-    return Outline(region("Activ").bbox().to_dtype(pdk.DBU), region("GatPoly").bbox().to_dtype(pdk.DBU),
-                   *pins)
+    pins, activ, gate = boxes("Metal1"), boxes("Activ"), boxes("GatPoly")
+    if len(pins) != 2 or len(activ) != 1 or len(gate) != 1:
+        raise RuntimeError(f"{DEVICES[device][0]} drew {len(activ)} Activ, {len(gate)} gate and "
+                           f"{len(pins)} Metal1 shapes, not one transistor with source and drain")
+    return Outline(activ[0], gate[0], *pins)
 
 
 def from_um(text):

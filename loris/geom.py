@@ -22,18 +22,17 @@ class Canvas:
     def __init__(self, layout, cell):
         self.layout = layout
         self.cell = cell
-        self._idx = {}
+        self._indexes = {}
 
     def layer(self, name):
-        if name not in self._idx:
-            ln, dt = pdk.LAYERS[name]
-            self._idx[name] = self.layout.layer(ln, dt)
-        return self._idx[name]
+        if name not in self._indexes:
+            self._indexes[name] = self.layout.layer(*pdk.LAYERS[name])
+        return self._indexes[name]
 
     def box(self, name, x1, y1, x2, y2):
-        b = db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2)))
-        self.cell.shapes(self.layer(name)).insert(b)
-        return b
+        shape = db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2)))
+        self.cell.shapes(self.layer(name)).insert(shape)
+        return shape
 
     def label(self, metal, text, x, y, pin_box=None):
         """A net name on `metal`'s text layer, with a pin shape where given."""
@@ -44,7 +43,7 @@ class Canvas:
     def via(self, lower, x, y):
         """A single via from `lower` metal to the one above, centred at (x, y), with
         both metals' pads."""
-        upper = {"Metal1": "Metal2", "Metal2": "Metal3"}[lower]
+        upper = pdk.METALS[pdk.METALS.index(lower) + 1]
         cut = pdk.VIA_BELOW[upper]
         rule = "V1." if cut == "Via1" else "Vn."
         h = pdk.RULES[rule + "a"] / 2

@@ -24,71 +24,69 @@ RING_SPACE = 0.60     # ring to the nearest tie of its own net (pSD.b between p+
 GROUP_SPACE = 0.60    # tie to tie between the top groups where they share the substrate
 CLEAR = 0.25          # Metal1 between stubs that come from opposite rows
 
-# One NWell tie to the next of another net: enclosure, PWell width NW.b1, enclosure,
-# and 50 nm so that the rule is not met only to the nanometre.
+# NWell tie to the next of another net: two enclosures, the PWell width NW.b1 and 50 nm
+# so that the rule is not met only to the nanometre
 WELL_SPACE = pdk.snap(pdk.RULES["NW.e1"] * 2 + pdk.RULES["NW.b1"] + 0.05)
 
-# Gaps between units, relative to the next unit's Activ left edge. A tied gap holds a
-# tie on the units' source net, and each source is bridged to it. An untied gap (sources
-# not on the tie's net) holds the tie further left and a Metal1 collector on the source.
+# gaps between units, from the next unit's Activ left edge; an untied gap (sources not
+# on the tie's net) holds the tie further left and a Metal1 collector on the source
 TIED = {"gap": 1.0, "tooth": (-0.68, -0.32)}
 UNTIED = {"gap": 1.35, "tooth": (-1.0, -0.64), "collector": -0.40, "stub": (-0.40, -0.11)}
 
 
 def channel_tracks(lower, upper, exits, min_gap=1.0):
-    """Tracks for a channel with stubs from both sides: left-edge, bottom track first,
-    with the vertical constraint that where a lower stub and an upper stub of different
-    nets come too close in x, the lower one's track lies below the upper one's. Close
-    stubs of one net are joined by a bar on their track instead. Returns (segments,
-    number of tracks, bars) or None when the constraints form a cycle (a dogleg would
-    be needed)."""
+    """Left-edge tracks, bottom first, for a channel with stubs from both sides. Where a
+    lower and an upper stub of different nets come close in x, the lower one's track
+    lies below; close stubs of one net are joined by a bar on their track. Returns
+    (segments, number of tracks, bars), or None where a dogleg would be needed."""
     spans = {}
     for x, net, _, _ in lower + upper:
-        seg = spans.setdefault(net, router.Segment(net, x, x))
-        seg.x1, seg.x2 = min(seg.x1, x), max(seg.x2, x)
-        seg.pins.append(x)
+        segment = spans.setdefault(net, router.Segment(net, x, x))
+        segment.x1, segment.x2 = min(segment.x1, x), max(segment.x2, x)
+        segment.pins.append(x)
     for net, x in exits.items():
-        seg = spans[net]
-        seg.x1, seg.x2 = min(seg.x1, x), max(seg.x2, x)
+        segment = spans[net]
+        segment.x1, segment.x2 = min(segment.x1, x), max(segment.x2, x)
 
     below = {net: set() for net in spans}
     bars = []
-    for x1, a, h1, _ in lower:
-        for x2, b, h2, _ in upper:
+    for x1, lower_net, h1, _ in lower:
+        for x2, upper_net, h2, _ in upper:
             if abs(x1 - x2) < h1 + h2 + CLEAR - 1e-9:
-                if a == b:
-                    bars.append((a, pdk.snap(min(x1 - h1, x2 - h2)), pdk.snap(max(x1 + h1, x2 + h2))))
+                if lower_net == upper_net:
+                    span = pdk.snap(min(x1 - h1, x2 - h2)), pdk.snap(max(x1 + h1, x2 + h2))
+                    bars.append((lower_net, *span))
                 else:
-                    below[b].add(a)
+                    below[upper_net].add(lower_net)
 
     track = {}
-    segs = sorted(spans.values(), key=lambda s: (s.x1, s.x2, s.net))
+    segments = sorted(spans.values(), key=lambda segment: (segment.x1, segment.x2, segment.net))
     t = 0
-    while len(track) < len(segs):
+    while len(track) < len(segments):
         end = None
         placed = False
-        for s in segs:
-            if s.net in track or any(track.get(p, t) >= t for p in below[s.net]):
+        for segment in segments:
+            if segment.net in track or any(track.get(net, t) >= t for net in below[segment.net]):
                 continue
-            if end is None or s.x1 >= end + min_gap:
-                track[s.net] = t
-                s.track = t
-                end = s.x2
+            if end is None or segment.x1 >= end + min_gap:
+                track[segment.net] = t
+                segment.track = t
+                end = segment.x2
                 placed = True
         if not placed:
             return None
         t += 1
-    return segs, t, bars
+    return segments, t, bars
 
 
 def tokens(pattern):
     if isinstance(pattern, str):
         pattern = pattern.split() if " " in pattern.strip() else list(pattern)
-    out = list(pattern)
-    for t in out:
-        if t not in (INPUT, OUTPUT, DUMMY):
-            raise ValueError(f"pattern token {t!r} is none of {INPUT} {OUTPUT} {DUMMY}")
-    return out
+    row = list(pattern)
+    for token in row:
+        if token not in (INPUT, OUTPUT, DUMMY):
+            raise ValueError(f"pattern token {token!r} is none of {INPUT} {OUTPUT} {DUMMY}")
+    return row
 
 
 def check_centroids(pattern, n_in, n_out, pitch):
@@ -97,27 +95,26 @@ def check_centroids(pattern, n_in, n_out, pitch):
     row = tokens(pattern)
     count = {INPUT: 0, OUTPUT: 0}
     total = {INPUT: 0, OUTPUT: 0}
-    for i, t in enumerate(row):
-        if t != DUMMY:
-            count[t] += 1
-            total[t] += i
-    for t, n in ((INPUT, n_in), (OUTPUT, n_out)):
-        if count[t] != n:
-            raise ValueError(f"pattern has {count[t]} {t} units, not {n}")
+    for i, token in enumerate(row):
+        if token != DUMMY:
+            count[token] += 1
+            total[token] += i
+    for token, n in ((INPUT, n_in), (OUTPUT, n_out)):
+        if count[token] != n:
+            raise ValueError(f"pattern has {count[token]} {token} units, not {n}")
     centre = Fraction(len(row) - 1, 2)
-    for t in (INPUT, OUTPUT):
-        off = float(Fraction(total[t], count[t]) - centre) * pitch
-        if abs(off) > pdk.GRID + 1e-9:
-            raise ValueError(f"pattern {''.join(row)} cannot be centred: the {t} centroid is "
-                             f"{off:.4f} um off the row centre, more than one grid step")
+    for token in (INPUT, OUTPUT):
+        offset = float(Fraction(total[token], count[token]) - centre) * pitch
+        if abs(offset) > pdk.GRID + 1e-9:
+            raise ValueError(f"pattern {''.join(row)} cannot be centred: the {token} centroid is "
+                             f"{offset:.4f} um off the row centre, more than one grid step")
     return row
 
 
 class Row:
-    """A row of units between its tie spine and the routing channel.
-
-    Slots are dicts with the nets d, g, s (None for a dummy). facing is "up" when the
-    channel lies above the row. Ties sit in every gap and join the spine."""
+    """A row of units between its tie spine and the routing channel, a tie in every gap.
+    Slots hold a unit's dict with its nets d, g, s, or None for a dummy; facing is "up"
+    when the channel lies above the row."""
 
     def __init__(self, slots, device, w, l, tie_net, facing, own_spine, tie_kind):
         self.slots = slots
@@ -126,27 +123,30 @@ class Row:
         self.facing = facing
         self.own_spine = own_spine
         self.tie_kind = tie_kind
-        actives = [s for s in slots if s is not None]
-        self.tied = all(s["s"] == tie_net for s in actives)
+        self.tied = all(slot["s"] == tie_net for slot in slots if slot is not None)
         self.gap_kind = TIED if self.tied else UNTIED
+
         unit = devices.outline(device, w, l)
-        self.aw = pdk.snap(unit.activ.width())
+        self.activ_width = pdk.snap(unit.activ.width())
         self.source_right, self.drain_left = pdk.snap(unit.source.right), pdk.snap(unit.drain.left)
         self.poly_bottom, self.poly_top = pdk.snap(unit.gate.bottom), pdk.snap(unit.gate.top)
-        self.pitch = pdk.snap(self.aw + self.gap_kind["gap"])
+        self.pitch = pdk.snap(self.activ_width + self.gap_kind["gap"])
         self.source_pins = facing == "down"
         t1, t2 = self.gap_kind["tooth"]
         self.width = pdk.snap(len(slots) * self.pitch + t2 - t1)
-        self.xd = pdk.snap(unit.drain.center().x)
-        xg = min(pdk.snap(unit.gate.center().x), pdk.snap(self.xd - STUB_W - pdk.RULES["M1.b"]))
-        lo = 0.14
+
+        # gate stub: on the gate, but M1.b clear of the drain stub
+        self.drain_x = pdk.snap(unit.drain.center().x)
+        gate_x = pdk.snap(min(unit.gate.center().x, self.drain_x - STUB_W - pdk.RULES["M1.b"]))
+        lowest = 0.14
         if self.source_pins:
             edge = t2 if self.tied else UNTIED["stub"][1]
-            lo = max(lo, edge + 0.22 + STUB_W / 2)
-        if xg < lo - 1e-9:
+            lowest = max(lowest, edge + 0.22 + STUB_W / 2)
+        if gate_x < lowest - 1e-9:
             raise ValueError(f"L = {l} um leaves no room for the gate stub")
-        self.xg = xg
-        reach = self.aw / 2 + (-t2)
+        self.gate_x = gate_x
+
+        reach = self.activ_width / 2 + (-t2)
         if reach > pdk.RULES["LU.a"]:
             raise ValueError(f"L = {l} um puts the unit's middle {reach:.2f} um from its ties, "
                              f"more than the latch-up rules allow ({pdk.RULES['LU.a']} um)")
@@ -160,7 +160,7 @@ class Row:
     def right(self):
         return pdk.snap(self.left + self.width)
 
-    def u(self, k):
+    def unit_left(self, k):
         """Activ left edge of unit k (k = len(slots): the virtual unit past the end)."""
         return pdk.snap(self.left - self.gap_kind["tooth"][0] + k * self.pitch)
 
@@ -172,91 +172,93 @@ class Row:
 
     def pins(self):
         """(x, net, half width, y where the stub starts) of every channel stub."""
-        out = []
+        pins = []
         y0, w = self.y0, self.w
-        over = min(0.3, w / 2)
-        for k, s in enumerate(self.slots):
-            if s is None:
+        overlap = min(0.3, w / 2)
+        for k, slot in enumerate(self.slots):
+            if slot is None:
                 continue
-            u = self.u(k)
+            left = self.unit_left(k)
             if self.facing == "up":
-                out.append((u + self.xg, s["g"], STUB_W / 2, y0 + w + 0.26))
-                out.append((u + self.xd, s["d"], STUB_W / 2, y0 + w - over))
+                pins.append((left + self.gate_x, slot["g"], STUB_W / 2, y0 + w + 0.26))
+                pins.append((left + self.drain_x, slot["d"], STUB_W / 2, y0 + w - overlap))
             else:
-                out.append((u + self.xg, s["g"], STUB_W / 2, y0 - 0.26))
-                out.append((u + self.xd, s["d"], STUB_W / 2, y0 + over))
+                pins.append((left + self.gate_x, slot["g"], STUB_W / 2, y0 - 0.26))
+                pins.append((left + self.drain_x, slot["d"], STUB_W / 2, y0 + overlap))
                 if self.source_pins:
                     a, b = self.gap_kind["tooth"] if self.tied else UNTIED["stub"]
-                    out.append((u + (a + b) / 2, s["s"], (b - a) / 2, y0 + over))
-        return [(pdk.snap(x), net, hw, pdk.snap(y)) for x, net, hw, y in out]
+                    pins.append((left + (a + b) / 2, slot["s"], (b - a) / 2, y0 + overlap))
+        return [(pdk.snap(x), net, half, pdk.snap(y)) for x, net, half, y in pins]
 
-    def draw(self, cv, top, unit):
+    def draw(self, canvas, top, unit):
         y0, w = self.y0, self.w
         t1, t2 = self.gap_kind["tooth"]
         up = self.facing == "up"
-        for k, s in enumerate(self.slots):
-            u = self.u(k)
-            top.insert(db.CellInstArray(unit.cell_index(), db.Trans(geom.dbu(u), geom.dbu(y0))))
-            left = t1 if s is None or self.tied else UNTIED["collector"]
-            cv.box("Metal1", u + left, y0, u + self.source_right, y0 + w)
-            xg = u + self.xg
-            if s is None:
+        for k, slot in enumerate(self.slots):
+            left = self.unit_left(k)
+            top.insert(db.CellInstArray(unit.cell_index(), db.Trans(geom.dbu(left), geom.dbu(y0))))
+            collector = t1 if slot is None or self.tied else UNTIED["collector"]
+            canvas.box("Metal1", left + collector, y0, left + self.source_right, y0 + w)
+            gate_x = left + self.gate_x
+            if slot is None:
                 # dummy: drain to the next tie, gate contacted on the spine side
-                cv.box("Metal1", u + self.drain_left, y0, u + self.pitch + t2, y0 + w)
-                sy = y0 - 0.41 if up else y0 + w + 0.41
+                canvas.box("Metal1", left + self.drain_left, y0, left + self.pitch + t2, y0 + w)
+                contact_y = y0 - 0.41 if up else y0 + w + 0.41
                 edge = y0 - SPINE_SPACE if up else y0 + w + SPINE_SPACE
-                self._gate_contact(cv, xg, sy)
-                cv.box("Metal1", xg - STUB_W / 2, sy + (0.15 if up else -0.15), xg + STUB_W / 2, edge)
+                self._gate_contact(canvas, gate_x, contact_y)
+                start = contact_y + (0.15 if up else -0.15)
+                canvas.box("Metal1", gate_x - STUB_W / 2, start, gate_x + STUB_W / 2, edge)
             else:
-                self._gate_contact(cv, xg, y0 + w + 0.41 if up else y0 - 0.41)
+                self._gate_contact(canvas, gate_x, y0 + w + 0.41 if up else y0 - 0.41)
+        y1, y2 = (y0 - SPINE_SPACE, y0 + w) if up else (y0, y0 + w + SPINE_SPACE)
         for k in range(len(self.slots) + 1):
-            u = self.u(k)
-            if up:
-                rings.tie_strip(cv, u + t1, y0 - SPINE_SPACE, u + t2, y0 + w, self.tie_kind)
-            else:
-                rings.tie_strip(cv, u + t1, y0, u + t2, y0 + w + SPINE_SPACE, self.tie_kind)
+            left = self.unit_left(k)
+            rings.tie_strip(canvas, left + t1, y1, left + t2, y2, self.tie_kind)
         if self.own_spine:
-            rings.tie_strip(cv, *self.spine_box(), self.tie_kind)
+            rings.tie_strip(canvas, *self.spine_box(), self.tie_kind)
 
-    def _gate_contact(self, cv, x, y):
+    def _gate_contact(self, canvas, x, y):
         """A poly tab off the gate's end with one contact centred at (x, y)."""
         if y > self.y0:
-            cv.box("GatPoly", x - 0.2, self.y0 + self.poly_top, x + 0.2, y + 0.19)
+            canvas.box("GatPoly", x - 0.2, self.y0 + self.poly_top, x + 0.2, y + 0.19)
         else:
-            cv.box("GatPoly", x - 0.2, y - 0.19, x + 0.2, self.y0 + self.poly_bottom)
-        cv.contact(x, y)
+            canvas.box("GatPoly", x - 0.2, y - 0.19, x + 0.2, self.y0 + self.poly_bottom)
+        canvas.contact(x, y)
 
     def extent(self):
         """The row's tie Activ box (x1, y1, x2, y2)."""
         y0, w = self.y0, self.w
+        spine = rings.TIE_W if self.own_spine else 0
         if self.facing == "up":
-            return self.left, y0 - SPINE_SPACE - (rings.TIE_W if self.own_spine else 0), self.right, y0 + w
-        return self.left, y0, self.right, y0 + w + SPINE_SPACE + (rings.TIE_W if self.own_spine else 0)
+            return self.left, y0 - SPINE_SPACE - spine, self.right, y0 + w
+        return self.left, y0, self.right, y0 + w + SPINE_SPACE + spine
 
 
 class Mirror:
-    def __init__(self, desc):
-        self.d = desc
-        pdk.check_kit(desc.get("kit", pdk.KIT))
-        device = desc["device"]
+    def __init__(self, description):
+        self.description = description
+        pdk.check_kit(description.get("kit", pdk.KIT))
+        device = description["device"]
         if device not in SUPPLY:
             raise ValueError(f"unknown device {device!r}: loris draws mirrors of {', '.join(SUPPLY)}")
-        kind = desc["kind"]
+        kind = description["kind"]
         if kind not in KINDS:
             raise ValueError(f"unknown mirror kind {kind!r}: loris draws {', '.join(KINDS)}")
-        if desc.get("fingers", 1) != 1:
+        if description.get("fingers", 1) != 1:
             raise ValueError("only one-finger units are drawn so far")
         self.device, self.kind = device, kind
-        self.bw, self.bl = devices.check_size(device, desc["bottom"]["w"], desc["bottom"]["l"])
-        self.tw, self.tl = devices.check_size(device, desc["top"]["w"], desc["top"]["l"])
-        n_in, n_out = desc["ratio"]
+        bottom, top = description["bottom"], description["top"]
+        self.bottom_w, self.bottom_l = devices.check_size(device, bottom["w"], bottom["l"])
+        self.top_w, self.top_l = devices.check_size(device, top["w"], top["l"])
+        n_in, n_out = description["ratio"]
         if not (isinstance(n_in, int) and isinstance(n_out, int) and n_in > 0 and n_out > 0):
-            raise ValueError(f"ratio {desc['ratio']!r} is not two positive unit counts")
+            raise ValueError(f"ratio {description['ratio']!r} is not two positive unit counts")
         self.n_in, self.n_out = n_in, n_out
-        self.top_dummies = desc.get("top_dummies", 1)
+        self.top_dummies = description.get("top_dummies", 1)
         if not (isinstance(self.top_dummies, int) and self.top_dummies >= 0):
             raise ValueError(f"top_dummies {self.top_dummies!r} is not a count")
-        nets = desc.get("nets", {})
+
+        nets = description.get("nets", {})
         mid_in, mid_out = MID_NETS[kind]
         self.supply = nets.get("supply", SUPPLY[device])
         self.net_in, self.net_out = nets.get("in", "IN"), nets.get("out", "OUT")
@@ -264,72 +266,69 @@ class Mirror:
         names = [self.supply, self.net_in, self.net_out, self.mid_in, self.mid_out]
         if len(set(names)) != len(names):
             raise ValueError(f"mirror nets {names} are not distinct")
-        self.names = dict(NAMES[kind], **desc.get("names", {}))
+        self.names = dict(NAMES[kind], **description.get("names", {}))
         # pmos top devices sit in wells of their own sources, free of body effect
         self.isolated = device == "sg13_hv_pmos"
         self.tie_kind = TIE[device]
         self.ports = [self.net_in, self.net_out, self.supply]
 
-        pitch = pdk.snap(devices.outline(device, self.bw, self.bl).activ.width() + TIED["gap"])
-        self.pattern = check_centroids(desc["pattern"], n_in, n_out, pitch)
+        unit = devices.outline(device, self.bottom_w, self.bottom_l)
+        pitch = pdk.snap(unit.activ.width() + TIED["gap"])
+        self.pattern = check_centroids(description["pattern"], n_in, n_out, pitch)
         self._circuit()
         self._plan()
 
-    # -- circuit -------------------------------------------------------------------
     def _circuit(self):
         """Every unit with its nets, row and slot; the netlist and the layout both follow
         this list."""
-        sup, a, b = self.supply, self.mid_in, self.mid_out
-        gate = a if self.kind == "cascode" else b
-        bulk_in = a if self.isolated else sup
-        bulk_out = b if self.isolated else sup
+        supply, a, b = self.supply, self.mid_in, self.mid_out
+        bottom_gate = a if self.kind == "cascode" else b
+        bulk_in = a if self.isolated else supply
+        bulk_out = b if self.isolated else supply
         units = []
         count = {}
 
-        def add(role, d, g, s, bulk, row, slot):
+        def add(role, drain, gate, source, bulk, row, slot):
             name = self.names[role] if role != "dummy" else "D" + row[0].upper()
             i = count.get(name, 0)
             count[name] = i + 1
-            units.append({"name": f"{name}_{i}", "role": role, "d": d, "g": g, "s": s, "b": bulk,
-                          "row": row, "slot": slot})
+            units.append({"name": f"{name}_{i}", "role": role, "d": drain, "g": gate, "s": source,
+                          "b": bulk, "row": row, "slot": slot})
 
-        for k, t in enumerate(self.pattern):
-            if t == INPUT:
-                add("input_bottom", a, gate, sup, sup, "bottom", k)
-            elif t == OUTPUT:
-                add("output_bottom", b, gate, sup, sup, "bottom", k)
+        for k, token in enumerate(self.pattern):
+            if token == INPUT:
+                add("input_bottom", a, bottom_gate, supply, supply, "bottom", k)
+            elif token == OUTPUT:
+                add("output_bottom", b, bottom_gate, supply, supply, "bottom", k)
             else:
-                add("dummy", sup, sup, sup, sup, "bottom", k)
+                add("dummy", supply, supply, supply, supply, "bottom", k)
         wells = (("input", self.n_in, "input_top", a, self.net_in, bulk_in),
                  ("output", self.n_out, "output_top", b, self.net_out, bulk_out))
-        for row, n, role, src, drain, bulk in wells:
-            td = self.top_dummies
-            for k in range(n + 2 * td):
-                if td <= k < td + n:
-                    add(role, drain, self.net_in, src, bulk, row, k)
+        dummies = self.top_dummies
+        for row, n, role, source, drain, bulk in wells:
+            for k in range(n + 2 * dummies):
+                if dummies <= k < dummies + n:
+                    add(role, drain, self.net_in, source, bulk, row, k)
                 else:
                     add("dummy", bulk, bulk, bulk, bulk, row, k)
         self.units = units
 
     def _slots(self, row):
-        out = []
-        for u in self.units:
-            if u["row"] == row:
-                out.append(None if u["role"] == "dummy" else u)
-        return out
+        return [None if unit["role"] == "dummy" else unit
+                for unit in self.units if unit["row"] == row]
 
-    # -- plan ----------------------------------------------------------------------
     def _plan(self):
-        bottom = Row(self._slots("bottom"), self.device, self.bw, self.bl, self.supply, "up", False,
-                     self.tie_kind)
+        bottom = Row(self._slots("bottom"), self.device, self.bottom_w, self.bottom_l, self.supply,
+                     "up", False, self.tie_kind)
         tops = []
         for row, net in (("input", self.mid_in), ("output", self.mid_out)):
             tie = net if self.isolated else self.supply
-            tops.append(Row(self._slots(row), self.device, self.tw, self.tl, tie, "down", self.isolated,
-                            self.tie_kind))
+            tops.append(Row(self._slots(row), self.device, self.top_w, self.top_l, tie, "down",
+                            self.isolated, self.tie_kind))
         self.bottom, self.tops = bottom, tops
         bottom.place(0.0, 0.0)
 
+        # top row centred over the bottom one where the channel allows
         between = WELL_SPACE if self.isolated else GROUP_SPACE
         side = WELL_SPACE if self.isolated else RING_SPACE
         top_width = tops[0].width + between + tops[1].width
@@ -337,7 +336,6 @@ class Mirror:
         left0 = pdk.snap(centre - top_width / 2)
         self.x1 = pdk.snap(min(bottom.left - RING_SPACE, left0 - side))
         self.x2 = pdk.snap(max(bottom.right + RING_SPACE, left0 + top_width + side))
-
         low = self.x1 + side - left0
         high = self.x2 - side - (left0 + top_width)
         for shift in self._shifts(low, high):
@@ -353,19 +351,21 @@ class Mirror:
             raise RuntimeError("no placement of the top row lets the channel be routed without doglegs")
         self.shift = shift
         self.exits = exits
-        self.segments, self.ntracks, self.bars = routed
-        n = self.ntracks
-        sep = WELL_SPACE if self.isolated else 0.0
-        self.channel = pdk.snap(max(sep, 1.6 + (n - 1) * TRACK_PITCH))
-        ytop = pdk.snap(self.bw + self.channel)
-        for t in tops:
-            t.place(t.left, ytop)
-        mid = self.bw + self.channel / 2
-        self.track_y = {s.net: pdk.snap(mid + (s.track - (n - 1) / 2) * TRACK_PITCH) for s in self.segments}
+        self.segments, self.tracks, self.bars = routed
+
+        n = self.tracks
+        separation = WELL_SPACE if self.isolated else 0.0
+        self.channel = pdk.snap(max(separation, 1.6 + (n - 1) * TRACK_PITCH))
+        y_top = pdk.snap(self.bottom_w + self.channel)
+        for row in tops:
+            row.place(row.left, y_top)
+        middle = self.bottom_w + self.channel / 2
+        self.track_y = {segment.net: pdk.snap(middle + (segment.track - (n - 1) / 2) * TRACK_PITCH)
+                        for segment in self.segments}
         self.pins = bottom.pins() + tops[0].pins() + tops[1].pins()
 
         self.y1 = pdk.snap(-SPINE_SPACE)
-        top_edge = max(t.extent()[3] for t in tops)
+        top_edge = max(row.extent()[3] for row in tops)
         self.y2 = pdk.snap(top_edge + (WELL_SPACE if self.isolated else 0.0))
 
     @staticmethod
@@ -374,9 +374,9 @@ class Mirror:
         step = pdk.GRID
         k = 1
         while k * step <= max(-low, high) + 1e-9:
-            for s in (k * step, -k * step):
-                if low - 1e-9 <= s <= high + 1e-9:
-                    yield s
+            for shift in (k * step, -k * step):
+                if low - 1e-9 <= shift <= high + 1e-9:
+                    yield shift
             k += 1
 
     def _exits(self, pins):
@@ -384,92 +384,94 @@ class Mirror:
         exits = {}
         last = None
         for net in sorted((self.net_in, self.net_out),
-                          key=lambda n: max(x for x, m, _, _ in pins if m == n)):
-            x = pdk.snap(max(x for x, m, _, _ in pins if m == net) + 0.8)
+                          key=lambda port: max(x for x, other, _, _ in pins if other == port)):
+            x = pdk.snap(max(x for x, other, _, _ in pins if other == net) + 0.8)
             if last is not None and x < last + 1.0:
                 x = pdk.snap(last + 1.0)
             exits[net] = last = x
         return exits
 
-    # -- drawing -------------------------------------------------------------------
     def draw(self, layout=None):
-        ly = layout or db.Layout()
-        ly.dbu = pdk.DBU
-        top = ly.create_cell(self.d["name"])
-        cv = geom.Canvas(ly, top)
-        bottom_unit = devices.pcell(ly, self.device, w=self.bw, l=self.bl, ng="1")
-        top_unit = devices.pcell(ly, self.device, w=self.tw, l=self.tl, ng="1")
+        layout = layout or db.Layout()
+        layout.dbu = pdk.DBU
+        top = layout.create_cell(self.description["name"])
+        canvas = geom.Canvas(layout, top)
+        bottom_unit = devices.pcell(layout, self.device, w=self.bottom_w, l=self.bottom_l, ng="1")
+        top_unit = devices.pcell(layout, self.device, w=self.top_w, l=self.top_l, ng="1")
 
-        self.bottom.draw(cv, top, bottom_unit)
-        for t in self.tops:
-            t.draw(cv, top, top_unit)
-        self._channel(cv)
+        self.bottom.draw(canvas, top, bottom_unit)
+        for row in self.tops:
+            row.draw(canvas, top, top_unit)
+        self._channel(canvas)
 
         well = "band" if self.isolated else "cover"
-        outer = rings.guard_ring(cv, self.x1, self.y1, self.x2, self.y2, supply=self.supply,
+        outer = rings.guard_ring(canvas, self.x1, self.y1, self.x2, self.y2, supply=self.supply,
                                  kind=self.tie_kind, well=well)
         X1, Y1, X2, Y2 = outer
         e = rings.NW_ENC
         if self.isolated:
-            cv.box("NWell", X1 - e, Y1 - e, X2 + e, self.bw + e)
-            for t in self.tops:
-                x1, y1, x2, y2 = t.extent()
-                cv.box("NWell", x1 - e, y1 - e, x2 + e, y2 + e)
-        m = e if self.isolated else 0.4
-        cv.box("ThickGateOx", X1 - m, Y1 - m, X2 + m, Y2 + m)
-        self._trunks(cv, Y2)
+            canvas.box("NWell", X1 - e, Y1 - e, X2 + e, self.bottom_w + e)
+            for row in self.tops:
+                x1, y1, x2, y2 = row.extent()
+                canvas.box("NWell", x1 - e, y1 - e, x2 + e, y2 + e)
+        margin = e if self.isolated else 0.4
+        canvas.box("ThickGateOx", X1 - margin, Y1 - margin, X2 + margin, Y2 + margin)
+        self._trunks(canvas, Y2)
         self.outer = tuple(pdk.snap(v) for v in outer)
-        return ly, top
+        return layout, top
 
-    def _channel(self, cv):
-        h = STUB_W / 2
+    def _channel(self, canvas):
+        half = STUB_W / 2
+        spacing = pdk.RULES["V1.a"] + pdk.RULES["V1.b"]
         vias = []
-        for x, net, hw, ys in self.pins:
-            yt = self.track_y[net]
-            if ys < yt:
-                cv.box("Metal1", x - hw, ys, x + hw, yt + h)
+        for x, net, half_width, y_start in self.pins:
+            y_track = self.track_y[net]
+            if y_start < y_track:
+                canvas.box("Metal1", x - half_width, y_start, x + half_width, y_track + half)
             else:
-                cv.box("Metal1", x - hw, yt - h, x + hw, ys)
+                canvas.box("Metal1", x - half_width, y_track - half, x + half_width, y_start)
             # two stubs of a net joined by a bar share one via (V1.b)
-            if all(abs(x - v) >= pdk.RULES["V1.a"] + pdk.RULES["V1.b"] or yt != w for v, w in vias):
-                cv.via("Metal1", x, yt)
-                vias.append((x, yt))
-        for s in self.segments:
-            yt = self.track_y[s.net]
-            cv.box("Metal2", s.x1 - VIA_END, yt - h, s.x2 + VIA_END, yt + h)
+            if all(abs(x - via_x) >= spacing or y_track != via_y for via_x, via_y in vias):
+                canvas.via("Metal1", x, y_track)
+                vias.append((x, y_track))
+        for segment in self.segments:
+            y_track = self.track_y[segment.net]
+            x1, x2 = segment.x1 - VIA_END, segment.x2 + VIA_END
+            canvas.box("Metal2", x1, y_track - half, x2, y_track + half)
         for net, x1, x2 in self.bars:
-            yt = self.track_y[net]
-            cv.box("Metal1", x1, yt - h, x2, yt + h)
+            y_track = self.track_y[net]
+            canvas.box("Metal1", x1, y_track - half, x2, y_track + half)
 
-    def _trunks(self, cv, Y2):
-        h = STUB_W / 2
+    def _trunks(self, canvas, Y2):
+        half = STUB_W / 2
         for net, x in self.exits.items():
-            yt = self.track_y[net]
-            cv.via("Metal2", x, yt)
-            cv.box("Metal3", x - h, yt - h, x + h, Y2)
-            cv.label("Metal3", net, x, Y2 - 0.25, pin_box=(x - h, Y2 - 0.5, x + h, Y2))
+            y_track = self.track_y[net]
+            canvas.via("Metal2", x, y_track)
+            canvas.box("Metal3", x - half, y_track - half, x + half, Y2)
+            canvas.label("Metal3", net, x, Y2 - 0.25, pin_box=(x - half, Y2 - 0.5, x + half, Y2))
 
-    # -- views ---------------------------------------------------------------------
     def netlist(self, ports=None):
-        """SPICE subcircuit written from the description (never from the layout)."""
+        """SPICE subcircuit written from the description, never from the layout."""
         ports = ports or self.ports
+        name = self.description["name"]
         model = devices.model(self.device)
-        lines = [f".subckt {self.d['name']} " + " ".join(ports)]
-        for u in self.units:
-            w, l = (self.bw, self.bl) if u["row"] == "bottom" else (self.tw, self.tl)
-            lines.append(f"X{u['name']} {u['d']} {u['g']} {u['s']} {u['b']} {model} "
+        lines = [f".subckt {name} " + " ".join(ports)]
+        for unit in self.units:
+            bottom = unit["row"] == "bottom"
+            w, l = (self.bottom_w, self.bottom_l) if bottom else (self.top_w, self.top_l)
+            lines.append(f"X{unit['name']} {unit['d']} {unit['g']} {unit['s']} {unit['b']} {model} "
                          f"w={w:g}u l={l:g}u ng=1 m=1")
-        lines.append(f".ends {self.d['name']}")
+        lines.append(f".ends {name}")
         return "\n".join(lines) + "\n"
 
     def intent(self):
         groups = {}
-        for u in self.units:
-            if u["role"] != "dummy":
-                g = groups.setdefault(u["role"], {"net": u["d"], "units": 0})
-                g["units"] += 1
+        for unit in self.units:
+            if unit["role"] != "dummy":
+                group = groups.setdefault(unit["role"], {"net": unit["d"], "units": 0})
+                group["units"] += 1
         return {
-            "cell": self.d["name"],
+            "cell": self.description["name"],
             "grid": pdk.GRID,
             "kind": self.kind,
             "device": self.device,
@@ -480,5 +482,6 @@ class Mirror:
         }
 
 
-def build(desc, gds, spice=None, intent=None, ports=None):
-    return geom.write_views(Mirror(desc), desc["name"], "loris.mirrors", gds, spice, intent, ports)
+def build(description, gds, spice=None, intent=None, ports=None):
+    return geom.write_views(Mirror(description), description["name"], "loris.mirrors", gds, spice,
+                            intent, ports)

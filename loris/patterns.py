@@ -6,28 +6,28 @@ from . import pdk
 
 
 def centred_groups(pattern, groups, dummy):
-    """Each group's centroid offset from the pattern's centre, in slots, as exact
-    fractions. Returns {key: (dx, dy)}."""
-    rows, cols = len(pattern), len(pattern[0])
-    cx, cy = Fraction(cols - 1, 2), Fraction(rows - 1, 2)
-    acc = {}
+    """Each group's centroid offset from the pattern's centre, {key: (dx, dy)} in slots,
+    as exact fractions."""
+    rows, columns = len(pattern), len(pattern[0])
+    cx, cy = Fraction(columns - 1, 2), Fraction(rows - 1, 2)
+    sums = {}
     for r, row in enumerate(pattern):
-        if len(row) != cols:
-            raise ValueError(f"pattern row {r} has {len(row)} slots, not {cols}")
-        for c, tok in enumerate(row):
-            if tok == dummy:
+        if len(row) != columns:
+            raise ValueError(f"pattern row {r} has {len(row)} slots, not {columns}")
+        for c, token in enumerate(row):
+            if token == dummy:
                 continue
-            if tok not in groups:
-                raise ValueError(f"pattern slot ({c}, {r}) names unknown group {tok!r}")
-            sx, sy, n = acc.get(tok, (0, 0, 0))
-            acc[tok] = (sx + c, sy + r, n + 1)
-    out = {}
-    for key, g in groups.items():
-        sx, sy, n = acc.get(key, (0, 0, 0))
-        if n != g["units"]:
-            raise ValueError(f"group {key!r} has {n} slots in the pattern, not {g['units']}")
-        out[key] = (Fraction(sx, n) - cx, Fraction(sy, n) - cy)
-    return out
+            if token not in groups:
+                raise ValueError(f"pattern slot ({c}, {r}) names unknown group {token!r}")
+            sx, sy, n = sums.get(token, (0, 0, 0))
+            sums[token] = (sx + c, sy + r, n + 1)
+    offsets = {}
+    for key, group in groups.items():
+        sx, sy, n = sums.get(key, (0, 0, 0))
+        if n != group["units"]:
+            raise ValueError(f"group {key!r} has {n} slots in the pattern, not {group['units']}")
+        offsets[key] = (Fraction(sx, n) - cx, Fraction(sy, n) - cy)
+    return offsets
 
 
 def check_centred(offsets, px, py):
@@ -40,46 +40,49 @@ def check_centred(offsets, px, py):
                 f"({float(dx) * px:.4f}, {float(dy) * py:.4f}) um, more than one grid step")
 
 
-def centrosymmetric_pattern(cols, rows, centre, pairs, corners=None):
-    """A point-symmetric pattern: `centre` on the centre slot; `corners` (a token)
-    on the four corner slots; then, over the remaining point-symmetric pairs sorted
-    by distance from the centre, first the groups in `pairs` listed as ("key", n,
-    "inner") take the n innermost pairs in list order, and the groups listed as
-    ("key", n, "spread") share the rest, interleaved in proportion to n (each pair
-    goes to the group furthest behind its share), so that every spread group has
-    about the same mean distance from the centre. Deterministic.
-    """
-    if cols % 2 == 0 or rows % 2 == 0:
+def centrosymmetric_pattern(columns, rows, centre, pairs, corners=None):
+    """A point-symmetric pattern with `centre` on the centre slot and `corners` on the
+    four corner slots. The other slots are taken in point-symmetric pairs, innermost
+    first. Groups listed as (key, n, "inner") take their n pairs first, in list order.
+    Groups listed as (key, n, "spread") share the rest in proportion to n, each pair
+    going to the group furthest behind its share, so that every spread group has about
+    the same mean distance from the centre."""
+    if columns % 2 == 0 or rows % 2 == 0:
         raise ValueError("a point-symmetric pattern with a centre slot needs odd sides")
-    pat = [[None] * cols for _ in range(rows)]
-    cc, cr = cols // 2, rows // 2
-    pat[cr][cc] = centre
+    pattern = [[None] * columns for _ in range(rows)]
+    middle_column, middle_row = columns // 2, rows // 2
+    pattern[middle_row][middle_column] = centre
     if corners is not None:
-        for c, r in ((0, 0), (cols - 1, 0), (0, rows - 1), (cols - 1, rows - 1)):
-            pat[r][c] = corners
+        for c, r in ((0, 0), (columns - 1, 0), (0, rows - 1), (columns - 1, rows - 1)):
+            pattern[r][c] = corners
+
+    # free pairs by distance from the centre
     free = []
     for r in range(rows):
-        for c in range(cols):
-            if pat[r][c] is None and (r, c) < (rows - 1 - r, cols - 1 - c):
-                d2 = (c - cc) ** 2 + (r - cr) ** 2
-                free.append((d2, r, c))
+        for c in range(columns):
+            if pattern[r][c] is None and (r, c) < (rows - 1 - r, columns - 1 - c):
+                distance2 = (c - middle_column) ** 2 + (r - middle_row) ** 2
+                free.append((distance2, r, c))
     free.sort()
     need = sum(n for _, n, _ in pairs)
     if need != len(free):
         raise ValueError(f"the groups need {need} pairs; the pattern has {len(free)}")
+
+    def place(key, r, c):
+        pattern[r][c] = pattern[rows - 1 - r][columns - 1 - c] = key
+
     i = 0
     for key, n, mode in pairs:
         if mode == "inner":
             for _ in range(n):
-                _, r, c = free[i]
-                pat[r][c] = pat[rows - 1 - r][cols - 1 - c] = key
+                place(key, *free[i][1:])
                 i += 1
     spread = [(key, n) for key, n, mode in pairs if mode == "spread"]
     total = sum(n for _, n in spread)
-    got = {key: 0 for key, _ in spread}
-    for k, (_, r, c) in enumerate(free[i:]):
-        done = k + 1
-        key = max(spread, key=lambda kn: (kn[1] * done / total - got[kn[0]], kn[1]))[0]
-        got[key] += 1
-        pat[r][c] = pat[rows - 1 - r][cols - 1 - c] = key
-    return pat
+    taken = {key: 0 for key, _ in spread}
+    for done, (_, r, c) in enumerate(free[i:], start=1):
+        key, _ = max(spread,
+                     key=lambda group: (group[1] * done / total - taken[group[0]], group[1]))
+        taken[key] += 1
+        place(key, r, c)
+    return pattern

@@ -10,7 +10,7 @@ KITS = (KIT,)
 # database unit of every GDS loris writes (1 nm)
 DBU = 0.001
 
-# (layer, datatype) pairs, from the kit's KLayout layer properties (sg13g2.lyp).
+# (layer, datatype) from the kit's KLayout layer properties (sg13g2.lyp)
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -36,8 +36,7 @@ LAYERS = {
     "prBoundary": (189, 4),
 }
 
-# Metals that carry nets, bottom up, with the via layer below each and the
-# label (text) layer on it.
+# metals that carry nets, bottom up, and the via below each
 METALS = ("Metal1", "Metal2", "Metal3")
 VIA_BELOW = {"Metal2": "Via1", "Metal3": "Via2"}
 

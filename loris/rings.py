@@ -1,10 +1,4 @@
-"""Guard rings and substrate-tie strips.
-
-A p+ ring (Activ AND pSD, contacted, covered by Metal1) ties the substrate to VSS
-around NMOS; an n+ ring in NWell ties it to VDD around PMOS (drawn when the first
-PMOS structure needs it). Contacts are spaced so that no tie Activ extends more than
-LU.d1 beyond a contact (layout rules, section 7.2.2).
-"""
+"""Guard rings and tie strips: p+ to the substrate, n+ in NWell."""
 
 from . import pdk
 
@@ -17,55 +11,52 @@ KINDS = ("ptap", "ntap")
 WELLS = ("cover", "band")
 
 
-def tie_strip(cv, x1, y1, x2, y2, kind="ptap"):
-    """A straight contacted tie, the axis-aligned box (x1, y1)-(x2, y2); contacts on
-    its centre line. ptap: p+ (pSD) substrate tie; ntap: n+ tie (no pSD), whose NWell
-    the caller draws (guard_ring does)."""
+def tie_strip(canvas, x1, y1, x2, y2, kind="ptap"):
+    """A straight tie on the box (x1, y1)-(x2, y2), contacts on its centre line. An ntap
+    strip gets no well; the caller draws it."""
     if kind not in KINDS:
         raise ValueError(f"unknown tie kind {kind!r}: loris draws {', '.join(KINDS)}")
-    cv.box("Activ", x1, y1, x2, y2)
-    cv.box("Metal1", x1, y1, x2, y2)
+    canvas.box("Activ", x1, y1, x2, y2)
+    canvas.box("Metal1", x1, y1, x2, y2)
     if kind == "ptap":
-        cv.box("Substrate", x1, y1, x2, y2)
+        canvas.box("Substrate", x1, y1, x2, y2)
         e = PSD_ENC
-        cv.box("pSD", x1 - e, y1 - e, x2 + e, y2 + e)
+        canvas.box("pSD", x1 - e, y1 - e, x2 + e, y2 + e)
     horizontal = (x2 - x1) >= (y2 - y1)
     length = (x2 - x1) if horizontal else (y2 - y1)
-    c0 = TIE_W / 2  # first contact as far from the end as from the sides
-    n = max(1, int((length - 2 * c0) // CONT_PITCH) + 1)
-    step = (length - 2 * c0) / (n - 1) if n > 1 else 0.0
-    for i in range(n):
-        t = c0 + i * step
+    first = TIE_W / 2  # as far from the end as from the sides
+    count = max(1, int((length - 2 * first) // CONT_PITCH) + 1)
+    step = (length - 2 * first) / (count - 1) if count > 1 else 0.0
+    for i in range(count):
+        along = first + i * step
         if horizontal:
-            cv.contact(pdk.snap(x1 + t), pdk.snap((y1 + y2) / 2))
+            canvas.contact(pdk.snap(x1 + along), pdk.snap((y1 + y2) / 2))
         else:
-            cv.contact(pdk.snap((x1 + x2) / 2), pdk.snap(y1 + t))
+            canvas.contact(pdk.snap((x1 + x2) / 2), pdk.snap(y1 + along))
 
 
-def guard_ring(cv, x1, y1, x2, y2, supply="VSS", kind="ptap", width=TIE_W, well="cover"):
-    """A closed tie ring whose inner edge is the box (x1, y1)-(x2, y2).
-    Returns the outer box (of the tie Activ) and labels the ring's Metal1 with `supply`.
-    An ntap ring (n+ to VDD around PMOS) also gets NWell, NW_ENC beyond the ring's outer
-    edge: with well="cover" one NWell over the ring and all it encloses, with
-    well="band" only a band under the ring (NW_ENC inside its inner edge too), so that
-    wells of other nets can sit inside."""
+def guard_ring(canvas, x1, y1, x2, y2, supply="VSS", kind="ptap", width=TIE_W, well="cover"):
+    """A closed tie ring whose inner edge is the box (x1, y1)-(x2, y2), its Metal1
+    labelled `supply`; returns its outer box. An ntap ring also gets NWell, NW_ENC
+    beyond its outer edge: over the ring and all it encloses (well="cover"), or a band
+    NW_ENC past both ring edges (well="band"), so that wells of other nets can sit inside."""
     if well not in WELLS:
         raise ValueError(f"unknown ring well {well!r}: loris draws {', '.join(WELLS)}")
     w = width
     X1, Y1, X2, Y2 = x1 - w, y1 - w, x2 + w, y2 + w
-    tie_strip(cv, X1, Y1, X2, y1, kind)            # bottom
-    tie_strip(cv, X1, y2, X2, Y2, kind)            # top
-    tie_strip(cv, X1, y1, x1, y2, kind)            # left
-    tie_strip(cv, x2, y1, X2, y2, kind)            # right
-    lx, ly = pdk.snap((X1 + X2) / 2), pdk.snap((Y2 + y2) / 2)
-    cv.label("Metal1", supply, lx, ly, pin_box=(lx - 0.5, y2, lx + 0.5, Y2))
+    tie_strip(canvas, X1, Y1, X2, y1, kind)            # bottom
+    tie_strip(canvas, X1, y2, X2, Y2, kind)            # top
+    tie_strip(canvas, X1, y1, x1, y2, kind)            # left
+    tie_strip(canvas, x2, y1, X2, y2, kind)            # right
+    label_x, label_y = pdk.snap((X1 + X2) / 2), pdk.snap((Y2 + y2) / 2)
+    canvas.label("Metal1", supply, label_x, label_y, pin_box=(label_x - 0.5, y2, label_x + 0.5, Y2))
     if kind == "ntap":
         e = NW_ENC
         if well == "cover":
-            cv.box("NWell", X1 - e, Y1 - e, X2 + e, Y2 + e)
+            canvas.box("NWell", X1 - e, Y1 - e, X2 + e, Y2 + e)
         else:
-            cv.box("NWell", X1 - e, Y1 - e, X2 + e, y1 + e)
-            cv.box("NWell", X1 - e, y2 - e, X2 + e, Y2 + e)
-            cv.box("NWell", X1 - e, y1 + e, x1 + e, y2 - e)
-            cv.box("NWell", x2 - e, y1 + e, X2 + e, y2 - e)
+            canvas.box("NWell", X1 - e, Y1 - e, X2 + e, y1 + e)
+            canvas.box("NWell", X1 - e, y2 - e, X2 + e, Y2 + e)
+            canvas.box("NWell", X1 - e, y1 + e, x1 + e, y2 - e)
+            canvas.box("NWell", x2 - e, y1 + e, X2 + e, y2 - e)
     return X1, Y1, X2, Y2

@@ -18,43 +18,44 @@ def desc():
 
 
 def drawn(swap=None):
-    arr = array.UnitArray(desc())
+    unit_array = array.UnitArray(desc())
     if swap:
         (c1, r1), (c2, r2) = swap
-        s = arr.slots
-        s[r1][c1], s[r2][c2] = s[r2][c2], s[r1][c1]
-        arr._plan_channels()  # the routing follows the units to their new slots
-    ly, _ = arr.draw()
-    return ly, arr.intent(), arr
+        slots = unit_array.slots
+        slots[r1][c1], slots[r2][c2] = slots[r2][c2], slots[r1][c1]
+        unit_array._plan_channels()  # the routing follows the units to their new slots
+    layout, _ = unit_array.draw()
+    return layout, unit_array.intent(), unit_array
 
 
-def centred(arr):
+def centred(unit_array):
     """Whether the pattern check passes the array's slots as they stand."""
+    offsets = patterns.centred_groups(unit_array.slots, desc()["groups"], "d")
     try:
-        patterns.check_centred(patterns.centred_groups(arr.slots, desc()["groups"], "d"), arr.px, arr.py)
+        patterns.check_centred(offsets, unit_array.px, unit_array.py)
     except ValueError:
         return False
     return True
 
 
 def test_unswapped_passes():
-    ly, intent, arr = drawn()
-    assert invariants.check_centroid(ly, intent).ok
-    assert centred(arr)
+    layout, intent, unit_array = drawn()
+    assert invariants.check_centroid(layout, intent).ok
+    assert centred(unit_array)
 
 
 def test_every_swap_of_different_groups_fails():
-    arr = array.UnitArray(desc())
-    nd = arr.nd
-    slots = [(c + nd, r + nd) for r in range(3) for c in range(3)]
+    unit_array = array.UnitArray(desc())
+    ring = unit_array.dummy_rows
+    slots = [(c + ring, r + ring) for r in range(3) for c in range(3)]
     pairs = [(a, b) for a, b in itertools.combinations(slots, 2)
-             if arr.slots[a[1]][a[0]] != arr.slots[b[1]][b[0]]]
+             if unit_array.slots[a[1]][a[0]] != unit_array.slots[b[1]][b[0]]]
     assert len(pairs) == 36 - (6 + 1 + 1)  # 9 slots; same-group pairs: 4 fours, 2 twos, 2 dummies
     missed = []
     passed_pattern = []
     for a, b in pairs:
-        ly, intent, swapped = drawn((a, b))
-        if invariants.check_centroid(ly, intent).ok:
+        layout, intent, swapped = drawn((a, b))
+        if invariants.check_centroid(layout, intent).ok:
             missed.append((a, b))
         if centred(swapped):
             passed_pattern.append((a, b))
