@@ -1,6 +1,6 @@
 """Cell master_array: the master segment DAC's unit current-source array."""
 
-from loris.array import centrosymmetric_pattern
+from loris.patterns import centrosymmetric_pattern
 
 COLUMNS, ROWS = 15, 9
 
