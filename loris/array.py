@@ -3,8 +3,8 @@
 import klayout.db as db
 
 from . import devices, geom, pdk, rings, router
+from . import intent as intent_file
 from .patterns import centred_groups, check_centred
-from .patterns import centrosymmetric_pattern  # noqa: F401  (cells import it from here)
 
 STUB_W = TRACK_W = geom.VIA_PAD
 TRACK_PITCH = 0.60  # Mn.b 0.21 between tracks, V1.b between vias
@@ -174,16 +174,10 @@ class UnitArray:
         """What was asked for, and the ring's outer box as drawn; the checks read the rest
         from the GDS."""
         groups = self.description["groups"].values()
-        return {
-            "cell": self.description["name"],
-            "grid": pdk.GRID,
-            "groups": {group["net"]: group["units"] for group in groups},
-            "gate_net": self.gate,
-            "dummy_net": self.vss,
-            "nets": self.trunk_nets + [self.vss],
-            "rings": [{"supply": self.vss, "kind": "ptap",
-                       "outer": [pdk.snap(v) for v in self.outer]}],
-        }
+        ring = intent_file.ring(self.vss, "ptap", [pdk.snap(v) for v in self.outer])
+        return intent_file.unit_array(self.description["name"], pdk.GRID,
+                                      {group["net"]: group["units"] for group in groups},
+                                      self.gate, self.vss, self.trunk_nets + [self.vss], [ring])
 
     def netlist(self, ports):
         """SPICE subcircuit written from the description, never from the layout."""

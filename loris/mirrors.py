@@ -5,6 +5,7 @@ from fractions import Fraction
 import klayout.db as db
 
 from . import devices, geom, pdk, rings, router
+from . import intent as intent_file
 
 KINDS = ("cascode", "wilson")
 SUPPLY = {"sg13_hv_pmos": "VDD", "sg13_hv_nmos": "VSS"}
@@ -478,7 +479,7 @@ class Mirror:
             "pattern": "".join(self.pattern),
             "groups": groups,
             "nets": [self.net_in, self.net_out, self.supply, self.mid_in, self.mid_out],
-            "rings": [{"supply": self.supply, "kind": self.tie_kind, "outer": list(self.outer)}],
+            "rings": [intent_file.ring(self.supply, self.tie_kind, self.outer)],
         }
 
 

@@ -1,16 +1,15 @@
 """Flat layer regions, nets, units and labels of a GDS, as the checks read them."""
 
-import json
 import os
 from dataclasses import dataclass, field
 from fractions import Fraction
 
 import klayout.db as db
 
+from .. import intent as intent_file
 from .. import pdk
 
 GDS_MAGIC = b"\x00\x06\x00\x02"   # HEADER record, 6 bytes
-INTENT_KEYS = ("cell", "grid", "groups", "gate_net", "dummy_net", "nets", "rings")
 ROUTED = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
 TEXT_OF = {"Metal1": "Metal1.text", "Metal2": "Metal2.text", "Metal3": "Metal3.text"}
 BUCKET = 20000   # dbu
@@ -51,27 +50,10 @@ class Label:
 
 def load_intent(intent):
     """An intent dict, or a path to the intent JSON. Missing keys are input errors."""
-    if isinstance(intent, (str, os.PathLike)):
-        try:
-            with open(intent) as handle:
-                intent = json.load(handle)
-        except FileNotFoundError:
-            raise InputError(f"intent file {os.fspath(intent)} not found")
-        except (OSError, ValueError) as error:
-            raise InputError(f"intent file {os.fspath(intent)} unreadable: {error}")
-    if not isinstance(intent, dict):
-        raise InputError("intent is not a JSON object")
-    missing = [key for key in INTENT_KEYS if key not in intent]
-    if missing:
-        raise InputError(f"intent lacks {', '.join(missing)}")
-    if not isinstance(intent["groups"], dict) or not isinstance(intent["nets"], list):
-        raise InputError("intent 'groups' must be an object and 'nets' a list")
     try:
-        if float(intent["grid"]) <= 0:
-            raise ValueError
-    except (TypeError, ValueError):
-        raise InputError(f"intent grid {intent['grid']!r} is not a positive length")
-    return intent
+        return intent_file.read(intent)
+    except intent_file.IntentError as error:
+        raise InputError(str(error)) from None
 
 
 def read_layout(path):

@@ -2,6 +2,7 @@
 
 import klayout.db as db
 
+from loris import intent as intent_file
 from loris.pdk import LAYERS
 
 LEGEND = {"A": "D1", "B": "D2", "C": "D4", "D": "D8", "R": "DR"}
@@ -170,16 +171,11 @@ def build(rows, legend=None, *, W=2000, L=500, pitch=None, offsets=None, sizes=N
         _ring(layout, top, box, (xi1, yi1, xi2, yi2), ring_cont, ring_gaps, ring_psd)
         if ring_net == "VGM":
             box("Via1", -1645, yi1 - 395, -1455, yi1 - 205)
-    intent = {
-        "cell": cell, "grid": 0.005,
-        "groups": {group: counts.get(group, 0) for group in groups},
-        "gate_net": "VGM", "dummy_net": "VSS",
-        "nets": ["VGM"] + groups + ["VSS"],
-        "rings": [{"supply": "VSS", "kind": "ptap"}],
-    }
     info["ring_outer"] = (xi1 - RING_W, yi1 - RING_W, xi2 + RING_W, yi2 + RING_W)
-    if ring_outer:
-        intent["rings"][0]["outer"] = [value / 1000 for value in info["ring_outer"]]
+    outer = [value / 1000 for value in info["ring_outer"]] if ring_outer else None
+    intent = intent_file.unit_array(cell, 0.005, {group: counts.get(group, 0) for group in groups},
+                                    "VGM", "VSS", ["VGM"] + groups + ["VSS"],
+                                    [intent_file.ring("VSS", "ptap", outer)])
     return layout, intent, info
 
 
