@@ -26,16 +26,6 @@ MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 _LIBRARY = None
 
 
-def kit_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise pdk.KitError(f"PDK_ROOT is not set: loris needs the {pdk.KIT} kit under it")
-    path = os.path.join(root, pdk.KIT, "libs.tech", "klayout")
-    if not os.path.isdir(path):
-        raise pdk.KitError(f"kit {pdk.KIT} not found under PDK_ROOT={root}")
-    return path
-
-
 def library():
     """Load SG13_dev once and return it."""
     global _LIBRARY
@@ -43,7 +33,7 @@ def library():
         return _LIBRARY
     loaded = db.Library.library_by_name("SG13_dev")
     if loaded is None:
-        base = kit_path()
+        base = pdk.kit_path()
         # the kit's library imports pya, KLayout's application module; klayout.db has
         # the same API
         sys.modules.setdefault("pya", db)

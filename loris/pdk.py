@@ -45,12 +45,19 @@ class KitError(RuntimeError):
     pass
 
 
-def tech_file():
+def kit_path():
+    """The kit's KLayout folder under PDK_ROOT."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError(f"PDK_ROOT is not set: loris needs the {KIT} kit under it")
-    return os.path.join(root, KIT, "libs.tech", "klayout", "python", "sg13g2_pycell_lib",
-                        "sg13g2_tech.json")
+    path = os.path.join(root, KIT, "libs.tech", "klayout")
+    if not os.path.isdir(path):
+        raise KitError(f"kit {KIT} not found under PDK_ROOT={root}")
+    return path
+
+
+def tech_file():
+    return os.path.join(kit_path(), "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
 
 
 def read_tech(path):
