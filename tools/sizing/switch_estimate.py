@@ -1,8 +1,10 @@
 """Headroom estimate of a master switch carrying group 64's current; run from the project root."""
 
 import os
-import shutil
-import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice  # noqa: E402
 
 FOLDER = "build/sizing"
 CORNERS = (("tt", 27, 64 * 3.2e-6), ("ss", 125, 64 * 3.584e-6), ("sf", 125, 64 * 3.584e-6))
@@ -38,17 +40,12 @@ meas dc knee find v(sw) when r=0.99 fall=1
 
 
 def main():
-    kit_models = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/ngspice/models"
-    os.makedirs(FOLDER, exist_ok=True)
-    shutil.copy(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/ngspice/.spiceinit", os.path.join(FOLDER, ".spiceinit"))
+    spice.prepare(FOLDER)
     os.chdir(FOLDER)
 
     for process, temp, current in CORNERS:
         for w, l, ng in SIZES:
-            with open("sw.sp", "w") as handle:
-                handle.write(deck(process, temp, current, w, l, ng, kit_models))
-            output = subprocess.run(["ngspice", "-b", "sw.sp"], capture_output=True, text=True,
-                                    env=dict(os.environ, PDK="ihp-sg13g2")).stdout
+            output = spice.run("sw", deck(process, temp, current, w, l, ng, spice.kit_models()), ".")
             values = {}
             for line in output.split("\n"):
                 words = line.split()

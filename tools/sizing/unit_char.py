@@ -1,9 +1,10 @@
 """Operating points and knees of one-finger sg13_hv_nmos unit candidates; run from the project root."""
 
 import os
-import shutil
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice  # noqa: E402
 
 FOLDER = "build/sizing"
 CANDIDATES = [(10, 4.5), (8, 5.5), (7, 6.5), (6, 8), (5, 8), (5, 9), (4.5, 10), (5, 10), (4, 10), (4, 12),
@@ -39,28 +40,19 @@ def knee_voltage(drain, current, full):
 
 
 def main():
-    kit_models = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/ngspice/models"
+    spice.prepare(FOLDER)
     os.makedirs(os.path.join(FOLDER, "char"), exist_ok=True)
-    shutil.copy(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/ngspice/.spiceinit", os.path.join(FOLDER, ".spiceinit"))
     os.chdir(FOLDER)
 
     print("| corner | I_m uA | W/L um | WL um2 | VGS V | VT V | Vov V | vdss V | knee V | gm/Id 1/V |")
     print("|---|---|---|---|---|---|---|---|---|---|")
     for process, temp, unit_current in CORNERS:
         tag = f"{process}_{temp}_{unit_current * 1e6:.3f}"
-        with open(f"char/d_{tag}.sp", "w") as handle:
-            handle.write(deck(tag, process, temp, unit_current, kit_models))
-        result = subprocess.run(["ngspice", "-b", f"char/d_{tag}.sp"], capture_output=True, text=True,
-                                env=dict(os.environ, PDK="ihp-sg13g2"))
-        with open(f"char/log_{tag}.txt", "w") as handle:
-            handle.write(result.stdout + result.stderr)
-        if result.returncode or "rror" in result.stdout:
-            print(result.stdout[-2000:])
-            sys.exit(1)
+        output = spice.run(f"char/d_{tag}", deck(tag, process, temp, unit_current, spice.kit_models()), ".")
 
         # operating points
         points = {}
-        for line in result.stdout.split("\n"):
+        for line in output.split("\n"):
             words = line.split()
             if words[:1] == ["cand"]:
                 points[int(words[1])] = {words[k]: float(words[k + 1]) for k in range(2, len(words), 2)}
