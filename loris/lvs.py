@@ -11,8 +11,9 @@ import time
 
 import klayout.db as db
 
+from . import pdk
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT_LVS = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs")
 KIT_MOS = {"sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos"}
 
 MATCH_LINE = re.compile(r"INFO : Congratulations! Netlists match\.")
@@ -172,10 +173,10 @@ def decide(log_says_match, xref_ok, xref_reason):
 def run(cell, build, timeout):
     if not CELL_NAME.match(cell):
         raise LvsError(f"bad cell name {cell!r}")
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise LvsError("PDK_ROOT is not set")
-    kit_script = os.path.join(pdk, KIT_LVS, "run_lvs.py")
+    try:
+        kit_script = os.path.join(pdk.kit_path(), "tech", "lvs", "run_lvs.py")
+    except pdk.KitError as error:
+        raise LvsError(str(error))
     if not os.path.isfile(kit_script):
         raise LvsError(f"kit deck script {kit_script} not found")
     if shutil.which("klayout") is None:
