@@ -64,6 +64,29 @@ def centrosymmetric_pattern(columns, rows, centre, pairs, corners=None):
                 distance2 = (c - middle_column) ** 2 + (r - middle_row) ** 2
                 free.append((distance2, r, c))
     free.sort()
+    return _fill_pairs(pattern, free, pairs)
+
+
+def point_symmetric_pattern(columns, rows, pairs):
+    """A point-symmetric pattern on a grid without a centre slot (one side even). Every
+    group is listed as (key, n, "inner") or (key, n, "spread") and takes n pairs, as in
+    centrosymmetric_pattern."""
+    if columns % 2 and rows % 2:
+        raise ValueError("a point-symmetric pattern without a centre slot needs an even side")
+    pattern = [[None] * columns for _ in range(rows)]
+    free = []
+    for r in range(rows):
+        for c in range(columns):
+            if (r, c) < (rows - 1 - r, columns - 1 - c):
+                distance2 = (2 * c - columns + 1) ** 2 + (2 * r - rows + 1) ** 2
+                free.append((distance2, r, c))
+    free.sort()
+    return _fill_pairs(pattern, free, pairs)
+
+
+def _fill_pairs(pattern, free, pairs):
+    """Give the free slot pairs (distance, r, c), innermost first, to the groups."""
+    rows, columns = len(pattern), len(pattern[0])
     need = sum(n for _, n, _ in pairs)
     if need != len(free):
         raise ValueError(f"the groups need {need} pairs; the pattern has {len(free)}")
@@ -86,3 +109,15 @@ def centrosymmetric_pattern(columns, rows, centre, pairs, corners=None):
         taken[key] += 1
         place(key, r, c)
     return pattern
+
+
+def interleaved(keys, count):
+    """`count` slots of each key in one row, in blocks that alternate between the keys'
+    order and its reverse (A B B A, or A B C C B A), so that every key shares one
+    centroid when count is even."""
+    if count < 1:
+        raise ValueError(f"cannot interleave {count} slots of each key")
+    row = []
+    for block in range(count):
+        row += list(keys) if block % 2 == 0 else list(reversed(keys))
+    return row
