@@ -4,9 +4,9 @@ import importlib.util
 import os
 import sys
 
-from . import array, mirrors
+from . import array, mirrors, switches
 
-GENERATORS = {"array": array.build, "mirrors": mirrors.build}
+GENERATORS = {"array": array.build, "mirrors": mirrors.build, "switches": switches.build}
 
 
 def load_cell(name, root="."):
