@@ -4,9 +4,10 @@ import importlib.util
 import os
 import sys
 
-from . import array, mirrors, switches
+from . import array, ladder, mirrors, switches
 
-GENERATORS = {"array": array.build, "mirrors": mirrors.build, "switches": switches.build}
+GENERATORS = {"array": array.build, "mirrors": mirrors.build, "switches": switches.build,
+              "ladder": ladder.build}
 
 
 def load_cell(name, root="."):

@@ -22,6 +22,17 @@ def subcircuit(name, ports, units, model, bulk):
     return "\n".join(lines) + "\n"
 
 
+def check_ports(ports, nets):
+    """The ports in the cell's order, refused unless they are exactly the circuit's nets."""
+    if ports is None:
+        return list(nets)
+    if sorted(ports) != sorted(nets):
+        missing, extra = sorted(set(nets) - set(ports)), sorted(set(ports) - set(nets))
+        raise ValueError(f"ports {' '.join(ports)} are not the circuit's: missing {missing}, "
+                         f"extra {extra}")
+    return list(ports)
+
+
 def dummy(name, supply, w, l):
     return {"name": name, "d": supply, "g": supply, "s": supply, "w": w, "l": l, "dummy": True}
 
@@ -56,7 +67,8 @@ class Block:
         self.rows = []
         for spec in rows:
             slots = [None if unit.get("dummy") else unit for unit in spec["units"]]
-            self.rows.append(Row(slots, device, spec["w"], spec["l"], supply, "down", False, "ptap"))
+            row = Row(slots, device, spec["w"], spec["l"], supply, "down", False, "ptap")
+            self.rows.append(row)
         for row in self.rows:
             row.place(-row.width / 2, 0.0)
         self._plan_trunks()
@@ -166,7 +178,8 @@ class Block:
 
     def size(self):
         """Drawn width and height in um, trunks and pins included."""
-        X1, Y1, X2, Y2 = self.outer
+        X1, Y1 = self.x1 - rings.TIE_W, self.y1 - rings.TIE_W
+        X2, Y2 = self.x2 + rings.TIE_W, self.y2 + rings.TIE_W
         left = min([X1] + [x - STUB_W / 2 for x in self.trunk_x.values()])
         right = max([X2] + [x + STUB_W / 2 for x in self.trunk_x.values()])
         return pdk.snap(right - left), pdk.snap(Y2 + PIN_RISE - Y1)

@@ -64,7 +64,8 @@ class MasterSwitches:
         for units in block_rows.pack(self.chunks, self.columns):
             ends = []
             for _ in range(2 * self.dummies):
-                unit = block_rows.dummy(f"DUMMY_{len(self.dummy_units)}", self.supply, self.w, self.l)
+                name = f"DUMMY_{len(self.dummy_units)}"
+                unit = block_rows.dummy(name, self.supply, self.w, self.l)
                 self.dummy_units.append(unit)
                 ends.append(unit)
             half = self.dummies
@@ -86,7 +87,8 @@ class MasterSwitches:
 
     def netlist(self, ports=None):
         """SPICE subcircuit written from the description, never from the layout."""
-        return block_rows.subcircuit(self.description["name"], ports or self.ports(),
+        ports = block_rows.check_ports(ports, self.ports())
+        return block_rows.subcircuit(self.description["name"], ports,
                                      self.elements + self.dummy_units, devices.model(self.device),
                                      self.supply)
 
