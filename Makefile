@@ -1,5 +1,5 @@
 # loris: build the decoder's views into build/, check them, test, sign off.
-CELLS := master_array mirror_cascode mirror_wilson master_switches
+CELLS := master_array mirror_cascode mirror_wilson master_switches ladder
 # loris.checks holds the unit arrays' invariants, so only arrays are checked
 ARRAYS := master_array
 GDS := $(CELLS:%=build/gds/%.gds)
