@@ -100,23 +100,47 @@ class Ladder:
               self.switch_w, self.switch_l)
 
     def _grid(self):
-        """Rows and columns of the ladder's units; both odd would leave a centre slot."""
+        """Rows and columns of the ladder's units, and the width that the switch rows may
+        take, for a block about as wide as it is tall; both sides odd would leave a
+        centre slot."""
         total = sum(len(self.devices[key]) for key in self.ladder_keys)
-        rows = self.description.get("rows")
+        switches = sum(len(units) for key, units in self.devices.items()
+                       if key not in self.ladder_keys)
         pitch = unit_pitch(self.device, self.w, self.l)
+        switch_pitch = unit_pitch(self.device, self.switch_w, self.switch_l)
+
+        # rough row heights: unit, spine and gate contacts, one track a net
         height = self.w + 3.0 + 0.6 * (2 * len(self.weights) + 2)
+        switch_height = self.switch_w + 3.0 + 0.6 * 10
+        side = math.sqrt(total * pitch * height + switches * switch_pitch * switch_height)
+
+        rows = self.description.get("rows")
         if rows is None:
-            shapes = [r for r in range(1, total + 1) if total % r == 0]
-            rows = min(shapes, key=lambda r: abs(math.log((total // r) * pitch / (r * height))))
+            shapes = [r for r in range(1, total + 1)
+                      if total % r == 0 and not (r % 2 and (total // r) % 2)]
+            rows = min(shapes, key=lambda r: abs(math.log((total // r) * pitch / side)))
         if total % rows:
             raise ValueError(f"{total} ladder units do not fill {rows} rows")
         columns = total // rows
         if rows % 2 and columns % 2:
             raise ValueError(f"a {columns} x {rows} grid has a centre slot")
-        return rows, columns
+        width = max(side, (columns + 2 * self.dummies) * pitch)
+        capacity = max(2 * len(SIDES), int(width // switch_pitch) - 2 * self.dummies)
+        return rows, columns, capacity
+
+    def _switch_rows(self, chunks, capacity):
+        """The chunks packed into as few rows as `capacity` allows, each row as short as
+        that count of rows allows."""
+        count = len(block_rows.pack(chunks, capacity))
+        shortest = max(len(chunk) for chunk in chunks)
+        for length in range(max(shortest, sum(map(len, chunks)) // count), capacity + 1):
+            packed = block_rows.pack(chunks, length)
+            if len(packed) == count:
+                return packed
+        return block_rows.pack(chunks, capacity)
 
     def _arrange(self):
-        rows, columns = self._grid()
+        rows, columns, capacity = self._grid()
         pairs = [(key, len(self.devices[key]) // 2, "spread") for key in self.ladder_keys]
         self.pattern = point_symmetric_pattern(columns, rows, pairs)
         taken = {key: iter(units) for key, units in self.devices.items()}
@@ -128,11 +152,8 @@ class Ladder:
             self.dummy_units += made
             return made[:self.dummies], made[self.dummies:]
 
-        # switch rows above, about as long as the ladder rows
+        # switch rows above the ladder
         specs = []
-        ladder_width = (columns + 2 * self.dummies) * unit_pitch(self.device, self.w, self.l)
-        switch_pitch = unit_pitch(self.device, self.switch_w, self.switch_l)
-        capacity = max(2 * len(SIDES), int(ladder_width // switch_pitch) - 2 * self.dummies)
         chunks = []
         for tag in self.tags:
             count = len(self.devices[f"SW{tag}P"])
@@ -140,7 +161,7 @@ class Ladder:
             row = [next(taken[f"SW{tag}{side}"]) for side in interleaved(SIDES, count)]
             chunks += [row[i:i + block] for i in range(0, len(row), block)]
         chunks.append(list(taken["SWT"]))
-        for units in block_rows.pack(chunks, capacity):
+        for units in self._switch_rows(chunks, capacity):
             left, right = ends(self.switch_w, self.switch_l)
             specs.append({"units": left + units + right, "w": self.switch_w, "l": self.switch_l})
 

@@ -128,5 +128,5 @@ def test_other_sizes_planned_without_code_changes(w, l, fingers):
     description.update({"unit": {"w": w, "l": l}, "fingers": fingers})
     drawn = ladder.Ladder(description)
     assert sum(len(drawn.devices[key]) for key in drawn.ladder_keys) == 17 * fingers
-    rows, columns = drawn._grid()
+    rows, columns, _ = drawn._grid()
     assert rows * columns == 17 * fingers and not (rows % 2 and columns % 2)
