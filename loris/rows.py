@@ -144,11 +144,12 @@ class Block:
         for r, row in enumerate(self.rows):
             self._channel(canvas, r, row)
 
-        outer = rings.guard_ring(canvas, self.x1, self.y1, self.x2, self.y2, supply=self.supply)
-        X1, Y1, X2, Y2 = outer
-        canvas.box("ThickGateOx", X1 - 0.4, Y1 - 0.4, X2 + 0.4, Y2 + 0.4)
+        ring = rings.guard_ring(canvas, self.x1, self.y1, self.x2, self.y2, supply=self.supply)
+        self.outer = tuple(pdk.snap(v) for v in ring)
+        X1, Y1, X2, Y2 = self.outer
+        margin = 0.4
+        canvas.box("ThickGateOx", X1 - margin, Y1 - margin, X2 + margin, Y2 + margin)
         self._trunks(canvas, Y2)
-        self.outer = tuple(pdk.snap(v) for v in outer)
         return layout, top
 
     def _channel(self, canvas, r, row):

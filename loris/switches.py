@@ -10,8 +10,8 @@ GROUPS = (1, 2, 4, 8, 16, 32, 64)
 
 class MasterSwitches:
     def __init__(self, description):
-        self.description = description
         pdk.check_kit(description.get("kit", pdk.KIT))
+        self.description = description
         self.device = description["device"]
         self.w, self.l = devices.check_size(self.device, description["w"], description["l"])
         groups = description["groups"]
@@ -21,10 +21,10 @@ class MasterSwitches:
         self.replica = description["replica"]
         if not (isinstance(self.replica, int) and self.replica > 0):
             raise ValueError(f"replica {self.replica!r} is not an element count")
-        self.dummies = description.get("dummies", 1)
-        self.columns = description["columns"]
         self.nets = description["nets"]
         self.supply = self.nets["supply"]
+        self.dummies = description.get("dummies", 1)
+        self.columns = description["columns"]
         self._circuit()
         self._arrange()
 
