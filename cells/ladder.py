@@ -6,14 +6,14 @@ DESCRIPTION = {
     "name": "ladder",
     "kit": "ihp-sg13g2",
     "device": "sg13_hv_nmos",
-    # start size: M = 8 units of 20/2 um, 2M = 16 units
-    "unit": {"w": 20.0, "l": 2.0},
-    "fingers": 8,
+    # M = 12 units of 20/3 um (240/3 um), 2M = 24 units
+    "unit": {"w": 20.0, "l": 3.0},
+    "fingers": 12,
     "weights": [16, 8, 4, 2, 1, 0.5],
     "termination": 0.5,
     "tags": ["16", "8", "4", "2", "1", "H"],
     "dummies": 1,
-    "switch": {"w": 8.0, "l": 0.5, "per_64th": 1},
+    "switch": {"w": 8.0, "l": 1.0, "per_64th": 1},
     "nets": {"input": "MS", "gate": "VGL", "termination_gate": "VBL", "node": "N{k}",
              "leg": "L{tag}", "termination": "LT", "switch_gate": "G{tag}{side}",
              "outputs": {"P": "IOUTP", "N": "IOUTN", "D": "DUMP"}, "supply": "VSS"},

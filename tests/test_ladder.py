@@ -84,7 +84,9 @@ def test_netlist_ports_and_counts(units):
     assert lines[0].split()[2:] == ladder_cell.PORTS
     elements = [line.split() for line in lines[1:-1]]
     sizes = Counter(tuple(line[6:8]) for line in elements if line[2] != "VSS")
-    assert sizes == {("w=20u", "l=2u"): 17 * FINGERS, ("w=8u", "l=0.5u"): 190}
+    unit, switch = ladder_cell.DESCRIPTION["unit"], ladder_cell.DESCRIPTION["switch"]
+    assert sizes == {(f"w={unit['w']:g}u", f"l={unit['l']:g}u"): 17 * FINGERS,
+                     (f"w={switch['w']:g}u", f"l={switch['l']:g}u"): 190}
     assert all(line[4] == "VSS" and line[-2:] == ["ng=1", "m=1"] for line in elements)
 
 
@@ -101,7 +103,7 @@ def test_netlist_ports_and_counts(units):
     ({"tags": ["16", "8", "4", "2", "1"]}, "do not name the 6 legs"),
     ({"switch": {"w": 8.0, "l": 0.5, "per_64th": 0.5}}, "leg H needs 0.5 switch elements"),
     ({"unit": {"w": 20.0, "l": 0.4}}, "below the kit's minimum"),
-    ({"rows": 3}, "do not fill 3 rows"),
+    ({"rows": 7}, "do not fill 7 rows"),
 ])
 def test_bad_descriptions_refused(change, message):
     description = copy.deepcopy(ladder_cell.DESCRIPTION)
