@@ -1,0 +1,104 @@
+"""Print the control tables of benches/slave_path.sp: code, sign, weight and leg switch strengths as pwl() of the sweep index."""
+
+import sys
+
+CODES = 32
+BITS = ("16", "8", "4", "2", "1")
+KNEE_START = 128
+KNEE_TOP, KNEE_BOTTOM, KNEE_STEP = 1.65, 0.2, 0.01
+POINTS_PER_CODE = 8
+KNEE_END = KNEE_START + (KNEE_TOP - KNEE_BOTTOM) / KNEE_STEP / POINTS_PER_CODE
+
+# segments of the index: (first index, code at it, direction, weight 64, sign P)
+SEGMENTS = ((0, 0, 1, 1, 1), (32, 31, -1, 1, 0), (64, 0, 1, 0, 0), (96, 31, -1, 0, 1))
+
+
+def bit(code, k):
+    return (code >> k) & 1
+
+
+def clean(points):
+    """Drop a point whose x repeats the one before it."""
+    kept = []
+    for x, y in points:
+        if kept and abs(kept[-1][0] - x) < 1e-9:
+            continue
+        kept.append((x, y))
+    return kept
+
+
+def leg_tables(k):
+    """O (to the signed output) and U (to DUMP) strengths of leg bit k against the code:
+    1 or 0 at each code, and between codes the side turning on is fully on before the
+    other turns off."""
+    on = [(0.0, float(bit(0, k)))]
+    dump = [(0.0, float(1 - bit(0, k)))]
+    for c in range(CODES - 1):
+        before, after = bit(c, k), bit(c + 1, k)
+        if before == after:
+            continue
+        if after:
+            on += [(c, 0.0), (c + 0.5, 1.0)]
+            dump += [(c + 0.5, 1.0), (c + 1, 0.0)]
+        else:
+            dump += [(c, 0.0), (c + 0.5, 1.0)]
+            on += [(c + 0.5, 1.0), (c + 1, 0.0)]
+    last = CODES - 1
+    on.append((float(last), float(bit(last, k))))
+    dump.append((float(last), float(1 - bit(last, k))))
+    return clean(on), clean(dump)
+
+
+def code_table():
+    points = []
+    for start, code, direction, _, _ in SEGMENTS:
+        points += [(start, code), (start + CODES - 1, code + direction * (CODES - 1))]
+    # pwl() goes on past its last point along the last slope: hold the end
+    return points + [(KNEE_END, points[-1][1])]
+
+
+def swap_tables(changes):
+    """Strengths of two sides that trade places in the unit interval after each index in
+    `changes` (first side on before it): the side turning on rises in the first half,
+    the side turning off falls in the second."""
+    first, second = [(0.0, 1.0)], [(0.0, 0.0)]
+    state = 0
+    for x in changes:
+        rising, falling = (second, first) if state == 0 else (first, second)
+        rising += [(x, 0.0), (x + 0.5, 1.0)]
+        falling += [(x + 0.5, 1.0), (x + 1, 0.0)]
+        state = 1 - state
+    end = KNEE_END
+    first.append((end, 1.0 if state == 0 else 0.0))
+    second.append((end, 0.0 if state == 0 else 1.0))
+    return clean(first), clean(second)
+
+
+def pwl(name, node, control, points, width=96):
+    items = [f"{x:g}, {y:g}" for x, y in points]
+    lines, line = [], f"{name} {node} 0 v = pwl(v({control}), "
+    for i, item in enumerate(items):
+        piece = item + (", " if i < len(items) - 1 else ")")
+        if len(line) + len(piece) > width:
+            lines.append(line.rstrip())
+            line = "+ "
+        line += piece
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def main():
+    sign_p, sign_n = swap_tables([31, 95])
+    weight_64, weight_1 = swap_tables([63])
+    lines = [pwl("bcode", "CODE", "IDX", code_table()),
+             pwl("bsp", "SP", "IDX", sign_p), pwl("bsn", "SN", "IDX", sign_n),
+             pwl("bw64", "W64", "IDX", weight_64), pwl("bw1", "W1", "IDX", weight_1),
+             pwl("bkd", "KD", "IDX", [(0, KNEE_TOP), (KNEE_START, KNEE_TOP), (KNEE_END, KNEE_BOTTOM)])]
+    for tag, k in zip(BITS, range(len(BITS) - 1, -1, -1)):
+        on, dump = leg_tables(k)
+        lines += [pwl(f"bo{tag}", f"O{tag}", "CODE", on), pwl(f"bu{tag}", f"U{tag}", "CODE", dump)]
+    sys.stdout.write("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
