@@ -4,7 +4,7 @@
 * group drains held at vhold, in place of the on-switches above them
 
 .param im = 3.2u
-.param vhold = 0.5
+.param vhold = 0.6
 
 vgnd VSS 0 0
 vgrp hold 0 {vhold}

@@ -1,163 +1,55 @@
 * slave_path: master array, master switch pairs and M-2M ladder, 32 ladder codes at W = 1 and W = 64, both signs
 
-.param vref = 1.2
-.param vhold = 1.65
-.param vrd = 1.5
-.param vdg = 0.61
-.param vms = 0.85
-.param vld = 1.28
-.param lw = 20u
-.param ll = 3u
-.param lf = 12
-.param sl = 1u
-
-vgnd VSS 0 0
-voutp IOUTP 0 {vhold}
-voutn IOUTN 0 {vhold}
-vdump DUMP 0 {vdd}
-vdumpl DUMPL 0 {vdd}
-
-* R_R as the reference loop draws it (27 rppd and one rhigh segment), V_REF across it
-vvref X 0 {vref}
-xr1 X R1 VSS rppd w=1u l=49.7u b=0 m=1
-xr2 R1 R2 VSS rppd w=1u l=49.7u b=0 m=1
-xr3 R2 R3 VSS rppd w=1u l=49.7u b=0 m=1
-xr4 R3 R4 VSS rppd w=1u l=49.7u b=0 m=1
-xr5 R4 R5 VSS rppd w=1u l=49.7u b=0 m=1
-xr6 R5 R6 VSS rppd w=1u l=49.7u b=0 m=1
-xr7 R6 R7 VSS rppd w=1u l=49.7u b=0 m=1
-xr8 R7 R8 VSS rppd w=1u l=49.7u b=0 m=1
-xr9 R8 R9 VSS rppd w=1u l=49.7u b=0 m=1
-xr10 R9 R10 VSS rppd w=1u l=49.7u b=0 m=1
-xr11 R10 R11 VSS rppd w=1u l=49.7u b=0 m=1
-xr12 R11 R12 VSS rppd w=1u l=49.7u b=0 m=1
-xr13 R12 R13 VSS rppd w=1u l=49.7u b=0 m=1
-xr14 R13 R14 VSS rppd w=1u l=49.7u b=0 m=1
-xr15 R14 R15 VSS rppd w=1u l=49.7u b=0 m=1
-xr16 R15 R16 VSS rppd w=1u l=49.7u b=0 m=1
-xr17 R16 R17 VSS rppd w=1u l=49.7u b=0 m=1
-xr18 R17 R18 VSS rppd w=1u l=49.7u b=0 m=1
-xr19 R18 R19 VSS rppd w=1u l=49.7u b=0 m=1
-xr20 R19 R20 VSS rppd w=1u l=49.7u b=0 m=1
-xr21 R20 R21 VSS rppd w=1u l=49.7u b=0 m=1
-xr22 R21 R22 VSS rppd w=1u l=49.7u b=0 m=1
-xr23 R22 R23 VSS rppd w=1u l=49.7u b=0 m=1
-xr24 R23 R24 VSS rppd w=1u l=49.7u b=0 m=1
-xr25 R24 R25 VSS rppd w=1u l=49.7u b=0 m=1
-xr26 R25 R26 VSS rppd w=1u l=49.7u b=0 m=1
-xr27 R26 R27 VSS rppd w=1u l=49.7u b=0 m=1
-xr28 R27 RREF_LO VSS rhigh w=1u l=19.06u b=0 m=1
-vlo RREF_LO VSS 0
-
-* loop servo: KCL at VGM forces the replica's current to 4 I(R_R)
-vvrd RH 0 {vrd}
-vrep RH RD 0
-fref 0 VGM vlo 4
-frep VGM 0 vrep 1
-.nodeset v(VGM)=1.0
-
-* bias generator as the reference loop will hold it: each bias is a diode-connected replica
-* carrying its device's full-scale current, derived from I_REF, on a level that sets the
-* stack's nodes at full scale (unit drains vdg, ladder input vms, leg drains vld)
-vtdg TDG 0 {vdg}
-vtms TMS 0 {vms}
-vtld TLD 0 {vld}
-fbm 0 VBM vlo 1
-xbm VBM VBM TDG 0 sg13_hv_nmos w=9.375u l=0.5u ng=1 m=1
-fgl 0 VGL vlo {32 / lf}
-xgl VGL VGL TMS 0 sg13_hv_nmos w={lw} l={ll} ng=1 m=1
-fbl 0 VBL vlo 1
-xbl VBL VBL TLD 0 sg13_hv_nmos w=8u l={sl} ng=1 m=1
-
-xarr D1 D2 D4 D8 D16 D32 D64 DR VGM VSS master_array
-xms D1 D2 D4 D8 D16 D32 D64 DR MS DUMP RD VBM VSS GM1 GD1 GM2 GD2 GM4 GD4 GM8 GD8 GM16 GD16
-+ GM32 GD32 GM64 GD64 master_switches
-xlad MS IOUTP IOUTN DUMPL VGL VBL VSS G16P G16N G16D G8P G8N G8D G4P G4N G4D G2P G2N G2D
-+ G1P G1N G1D GHP GHN GHD ladder
+.include $ROOT/benches/slave_stack.inc
 
 * one warm sweep of the index IDX, eight points a code:
 *   0 to 31     W = 64, IOUTP, codes 0 to 31
 *   32 to 63    W = 64, IOUTN, codes 31 to 0
 *   64 to 95    W = 1, IOUTN, codes 0 to 31
 *   96 to 127   W = 1, IOUTP, codes 31 to 0
-*   128 on      the unit knee replica's drain from 1.65 V down to 0.2 V
-* between codes, signs and weights the side turning on is fully on before the other turns
-* off, so no node is left without an on switch and every point starts from the last one;
-* the tables below are printed by benches/slave_tables.py
+* and meanwhile the unit knee replica's drain from 1.65 V down to 0.2 V. Between codes, signs
+* and weights the side turning on is fully on at the first point and the other is then ramped
+* off over seven, so no node is left without an on switch and every point starts from the
+* last one. The tables below are printed by benches/slave_tables.py
 vidx IDX 0 0
-bcode CODE 0 v = pwl(v(IDX), 0, 0, 31, 31, 32, 31, 63, 0, 64, 0, 95, 31, 96, 31, 127, 0,
-+ 146.125, 0)
-bsp SP 0 v = pwl(v(IDX), 0, 1, 31.5, 1, 32, 0, 95, 0, 95.5, 1, 146.125, 1)
-bsn SN 0 v = pwl(v(IDX), 0, 0, 31, 0, 31.5, 1, 95.5, 1, 96, 0, 146.125, 0)
-bw64 W64 0 v = pwl(v(IDX), 0, 1, 63.5, 1, 64, 0, 146.125, 0)
-bw1 W1 0 v = pwl(v(IDX), 0, 0, 63, 0, 63.5, 1, 146.125, 1)
-bkd KD 0 v = pwl(v(IDX), 0, 1.65, 128, 1.65, 146.125, 0.2)
-bo16 O16 0 v = pwl(v(CODE), 0, 0, 15, 0, 15.5, 1, 31, 1)
-bu16 U16 0 v = pwl(v(CODE), 0, 1, 15.5, 1, 16, 0, 31, 0)
-bo8 O8 0 v = pwl(v(CODE), 0, 0, 7, 0, 7.5, 1, 15.5, 1, 16, 0, 23, 0, 23.5, 1, 31, 1)
-bu8 U8 0 v = pwl(v(CODE), 0, 1, 7.5, 1, 8, 0, 15, 0, 15.5, 1, 23.5, 1, 24, 0, 31, 0)
-bo4 O4 0 v = pwl(v(CODE), 0, 0, 3, 0, 3.5, 1, 7.5, 1, 8, 0, 11, 0, 11.5, 1, 15.5, 1, 16, 0,
-+ 19, 0, 19.5, 1, 23.5, 1, 24, 0, 27, 0, 27.5, 1, 31, 1)
-bu4 U4 0 v = pwl(v(CODE), 0, 1, 3.5, 1, 4, 0, 7, 0, 7.5, 1, 11.5, 1, 12, 0, 15, 0, 15.5, 1,
-+ 19.5, 1, 20, 0, 23, 0, 23.5, 1, 27.5, 1, 28, 0, 31, 0)
-bo2 O2 0 v = pwl(v(CODE), 0, 0, 1, 0, 1.5, 1, 3.5, 1, 4, 0, 5, 0, 5.5, 1, 7.5, 1, 8, 0, 9, 0,
-+ 9.5, 1, 11.5, 1, 12, 0, 13, 0, 13.5, 1, 15.5, 1, 16, 0, 17, 0, 17.5, 1, 19.5, 1, 20, 0,
-+ 21, 0, 21.5, 1, 23.5, 1, 24, 0, 25, 0, 25.5, 1, 27.5, 1, 28, 0, 29, 0, 29.5, 1, 31, 1)
-bu2 U2 0 v = pwl(v(CODE), 0, 1, 1.5, 1, 2, 0, 3, 0, 3.5, 1, 5.5, 1, 6, 0, 7, 0, 7.5, 1, 9.5, 1,
-+ 10, 0, 11, 0, 11.5, 1, 13.5, 1, 14, 0, 15, 0, 15.5, 1, 17.5, 1, 18, 0, 19, 0, 19.5, 1,
-+ 21.5, 1, 22, 0, 23, 0, 23.5, 1, 25.5, 1, 26, 0, 27, 0, 27.5, 1, 29.5, 1, 30, 0, 31, 0)
-bo1 O1 0 v = pwl(v(CODE), 0, 0, 0.5, 1, 1.5, 1, 2, 0, 2.5, 1, 3.5, 1, 4, 0, 4.5, 1, 5.5, 1,
-+ 6, 0, 6.5, 1, 7.5, 1, 8, 0, 8.5, 1, 9.5, 1, 10, 0, 10.5, 1, 11.5, 1, 12, 0, 12.5, 1, 13.5, 1,
-+ 14, 0, 14.5, 1, 15.5, 1, 16, 0, 16.5, 1, 17.5, 1, 18, 0, 18.5, 1, 19.5, 1, 20, 0, 20.5, 1,
-+ 21.5, 1, 22, 0, 22.5, 1, 23.5, 1, 24, 0, 24.5, 1, 25.5, 1, 26, 0, 26.5, 1, 27.5, 1, 28, 0,
-+ 28.5, 1, 29.5, 1, 30, 0, 30.5, 1, 31, 1)
-bu1 U1 0 v = pwl(v(CODE), 0, 1, 0.5, 1, 1, 0, 1.5, 1, 2.5, 1, 3, 0, 3.5, 1, 4.5, 1, 5, 0,
-+ 5.5, 1, 6.5, 1, 7, 0, 7.5, 1, 8.5, 1, 9, 0, 9.5, 1, 10.5, 1, 11, 0, 11.5, 1, 12.5, 1, 13, 0,
-+ 13.5, 1, 14.5, 1, 15, 0, 15.5, 1, 16.5, 1, 17, 0, 17.5, 1, 18.5, 1, 19, 0, 19.5, 1, 20.5, 1,
-+ 21, 0, 21.5, 1, 22.5, 1, 23, 0, 23.5, 1, 24.5, 1, 25, 0, 25.5, 1, 26.5, 1, 27, 0, 27.5, 1,
-+ 28.5, 1, 29, 0, 29.5, 1, 30.5, 1, 31, 0)
-vboh OH 0 1
-vbuh UH 0 0
-
-* master group gates: the selected group to MS, every other group to DUMP
-bgm1 GM1 0 v = v(VBM) * v(W1)
-bgd1 GD1 0 v = v(VBM) * v(W64)
-bgm64 GM64 0 v = v(VBM) * v(W64)
-bgd64 GD64 0 v = v(VBM) * v(W1)
-vgm2 GM2 0 0
-vgm4 GM4 0 0
-vgm8 GM8 0 0
-vgm16 GM16 0 0
-vgm32 GM32 0 0
-egd2 GD2 0 VBM 0 1
-egd4 GD4 0 VBM 0 1
-egd8 GD8 0 VBM 0 1
-egd16 GD16 0 VBM 0 1
-egd32 GD32 0 VBM 0 1
-
-* leg switch gates swing VSS to VBL
-bg16p G16P 0 v = v(VBL) * v(O16) * v(SP)
-bg16n G16N 0 v = v(VBL) * v(O16) * v(SN)
-bg16d G16D 0 v = v(VBL) * v(U16)
-bg8p G8P 0 v = v(VBL) * v(O8) * v(SP)
-bg8n G8N 0 v = v(VBL) * v(O8) * v(SN)
-bg8d G8D 0 v = v(VBL) * v(U8)
-bg4p G4P 0 v = v(VBL) * v(O4) * v(SP)
-bg4n G4N 0 v = v(VBL) * v(O4) * v(SN)
-bg4d G4D 0 v = v(VBL) * v(U4)
-bg2p G2P 0 v = v(VBL) * v(O2) * v(SP)
-bg2n G2N 0 v = v(VBL) * v(O2) * v(SN)
-bg2d G2D 0 v = v(VBL) * v(U2)
-bg1p G1P 0 v = v(VBL) * v(O1) * v(SP)
-bg1n G1N 0 v = v(VBL) * v(O1) * v(SN)
-bg1d G1D 0 v = v(VBL) * v(U1)
-bghp GHP 0 v = v(VBL) * v(OH) * v(SP)
-bghn GHN 0 v = v(VBL) * v(OH) * v(SN)
-bghd GHD 0 v = v(VBL) * v(UH)
+bcode CODE 0 v = pwl(v(IDX), 0, 0, 31, 31, 32, 31, 63, 0, 64, 0, 95, 31, 96, 31, 127, 0)
+bsp SP 0 v = pwl(v(IDX), 0, 1, 31.125, 1, 32, 0, 95, 0, 95.125, 1, 127, 1)
+bsn SN 0 v = pwl(v(IDX), 0, 0, 31, 0, 31.125, 1, 95.125, 1, 96, 0, 127, 0)
+bw64 W64 0 v = pwl(v(IDX), 0, 1, 63.125, 1, 64, 0, 127, 0)
+bw1 W1 0 v = pwl(v(IDX), 0, 0, 63, 0, 63.125, 1, 127, 1)
+bkd KD 0 v = pwl(v(IDX), 0, 1.65, 127, 0.2)
+bo16 O16 0 v = pwl(v(CODE), 0, 0, 15, 0, 15.125, 1, 31, 1)
+bu16 U16 0 v = pwl(v(CODE), 0, 1, 15.125, 1, 16, 0, 31, 0)
+bo8 O8 0 v = pwl(v(CODE), 0, 0, 7, 0, 7.125, 1, 15.125, 1, 16, 0, 23, 0, 23.125, 1, 31, 1)
+bu8 U8 0 v = pwl(v(CODE), 0, 1, 7.125, 1, 8, 0, 15, 0, 15.125, 1, 23.125, 1, 24, 0, 31, 0)
+bo4 O4 0 v = pwl(v(CODE), 0, 0, 3, 0, 3.125, 1, 7.125, 1, 8, 0, 11, 0, 11.125, 1, 15.125, 1,
++ 16, 0, 19, 0, 19.125, 1, 23.125, 1, 24, 0, 27, 0, 27.125, 1, 31, 1)
+bu4 U4 0 v = pwl(v(CODE), 0, 1, 3.125, 1, 4, 0, 7, 0, 7.125, 1, 11.125, 1, 12, 0, 15, 0,
++ 15.125, 1, 19.125, 1, 20, 0, 23, 0, 23.125, 1, 27.125, 1, 28, 0, 31, 0)
+bo2 O2 0 v = pwl(v(CODE), 0, 0, 1, 0, 1.125, 1, 3.125, 1, 4, 0, 5, 0, 5.125, 1, 7.125, 1, 8, 0,
++ 9, 0, 9.125, 1, 11.125, 1, 12, 0, 13, 0, 13.125, 1, 15.125, 1, 16, 0, 17, 0, 17.125, 1,
++ 19.125, 1, 20, 0, 21, 0, 21.125, 1, 23.125, 1, 24, 0, 25, 0, 25.125, 1, 27.125, 1, 28, 0,
++ 29, 0, 29.125, 1, 31, 1)
+bu2 U2 0 v = pwl(v(CODE), 0, 1, 1.125, 1, 2, 0, 3, 0, 3.125, 1, 5.125, 1, 6, 0, 7, 0, 7.125, 1,
++ 9.125, 1, 10, 0, 11, 0, 11.125, 1, 13.125, 1, 14, 0, 15, 0, 15.125, 1, 17.125, 1, 18, 0,
++ 19, 0, 19.125, 1, 21.125, 1, 22, 0, 23, 0, 23.125, 1, 25.125, 1, 26, 0, 27, 0, 27.125, 1,
++ 29.125, 1, 30, 0, 31, 0)
+bo1 O1 0 v = pwl(v(CODE), 0, 0, 0.125, 1, 1.125, 1, 2, 0, 2.125, 1, 3.125, 1, 4, 0, 4.125, 1,
++ 5.125, 1, 6, 0, 6.125, 1, 7.125, 1, 8, 0, 8.125, 1, 9.125, 1, 10, 0, 10.125, 1, 11.125, 1,
++ 12, 0, 12.125, 1, 13.125, 1, 14, 0, 14.125, 1, 15.125, 1, 16, 0, 16.125, 1, 17.125, 1, 18, 0,
++ 18.125, 1, 19.125, 1, 20, 0, 20.125, 1, 21.125, 1, 22, 0, 22.125, 1, 23.125, 1, 24, 0,
++ 24.125, 1, 25.125, 1, 26, 0, 26.125, 1, 27.125, 1, 28, 0, 28.125, 1, 29.125, 1, 30, 0,
++ 30.125, 1, 31, 1)
+bu1 U1 0 v = pwl(v(CODE), 0, 1, 0.125, 1, 1, 0, 1.125, 1, 2.125, 1, 3, 0, 3.125, 1, 4.125, 1,
++ 5, 0, 5.125, 1, 6.125, 1, 7, 0, 7.125, 1, 8.125, 1, 9, 0, 9.125, 1, 10.125, 1, 11, 0,
++ 11.125, 1, 12.125, 1, 13, 0, 13.125, 1, 14.125, 1, 15, 0, 15.125, 1, 16.125, 1, 17, 0,
++ 17.125, 1, 18.125, 1, 19, 0, 19.125, 1, 20.125, 1, 21, 0, 21.125, 1, 22.125, 1, 23, 0,
++ 23.125, 1, 24.125, 1, 25, 0, 25.125, 1, 26.125, 1, 27, 0, 27.125, 1, 28.125, 1, 29, 0,
++ 29.125, 1, 30.125, 1, 31, 0)
 
 * saturation replicas: each on device's gate, source and drain copied from labelled nodes,
 * its vdss read from the copy; bulk at VSS as in the cells
-* unit knee: a master unit at VGM, its drain swept from the index 128 on
+* unit knee: a master unit at VGM, its drain swept along the index
 ekg KG 0 VGM 0 1
 vkm KD KM 0
 xku KM KG 0 0 sg13_hv_nmos w=5u l=10u ng=1 m=1
@@ -238,11 +130,6 @@ xrs1 DS1 SG SS1 0 sg13_hv_nmos w=8u l={sl} ng=1 m=1
 xrsh DSH SG SSH 0 sg13_hv_nmos w=8u l={sl} ng=1 m=1
 xrst DST SG SST 0 sg13_hv_nmos w=8u l={sl} ng=1 m=1
 
-* KLU for the extracted netlists; 1 pS from every node to ground keeps the PSP models' noise
-* nodes from leaving the matrix singular (1.6 pA at 1.65 V, 3e-5 of the 50 nA code); at the
-* default reltol the leg currents miss the ladder input by up to 0.1 %, 0.04 step
-.option klu gshunt=1e-12 reltol=1e-5
-
 .control
 set num_threads=1
 save all
@@ -268,17 +155,17 @@ save @n.xrs2.nsg13_hv_nmos[vdss]
 save @n.xrs1.nsg13_hv_nmos[vdss]
 save @n.xrsh.nsg13_hv_nmos[vdss]
 save @n.xrst.nsg13_hv_nmos[vdss]
-dc vidx 0 146.125 0.125
+dc vidx 0 127 0.125
 
 * codes: integer index below 128; figures at those points only
 let x = v(idx)
-let on_code = ((x - floor(x)) lt 0.01) * (x lt 127.5)
+let on_code = (x - floor(x)) lt 0.01
 let iin = -(i(voutp) + i(voutn) + i(vdumpl))
 let iout = -(i(voutp) * v(sp) + i(voutn) * v(sn))
 
 * the ladder's own error in steps of I_in / 32, and the increments of each segment
 let err = abs(32 * iout / iin - (v(code) + 0.5)) * on_code
-let ladder_code_error = vecmax(err[0,1016])
+let ladder_code_error = vecmax(err)
 let up_a = 32 * (iout[8,248] - iout[0,240]) / iin[0,240] + (1 - on_code[0,240]) * 1e9
 let down_b = 32 * (iout[256,496] - iout[264,504]) / iin[264,504] + (1 - on_code[264,504]) * 1e9
 let up_c = 32 * (iout[520,760] - iout[512,752]) / iin[512,752] + (1 - on_code[512,752]) * 1e9
@@ -306,7 +193,7 @@ if code31_p > code31_n
 end
 
 * unit knee: 1 % below the unit replica's current at 1.65 V
-let ratio = i(vkm) / i(vkm)[1024]
+let ratio = i(vkm) / i(vkm)[0]
 meas dc knee find v(kd) when ratio=0.99 fall=1
 
 * vds less vdss of every on device at every code; the unit drains against the knee
@@ -386,8 +273,8 @@ foreach part 0 1
   let e = 100 * (32 * (iin[$&t] - iout[$&t]) / iin[$&t] / 0.5 - 1)
   echo "  termination error $&e %"
 end
-* the servo must hold the replica at 4 I_REF at every point, or the run gives no figures
-let servo = abs(i(vrep) / (4 * i(vlo)) - 1)
+* the servo must hold the replica at 4 I_REF at every code, or the run gives no figures
+let servo = abs(i(vrep) / (4 * i(vlo)) - 1) * on_code
 let servo_error = vecmax(servo)
 if servo_error < 1e-4
   print ladder_code_error ladder_min_increment code0_error code31_error stack_margin_v

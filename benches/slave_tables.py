@@ -1,13 +1,15 @@
-"""Print the control tables of benches/slave_path.sp: code, sign, weight and leg switch strengths as pwl() of the sweep index."""
+"""Print the control tables of the slave benches (path, the default, or ends): code, sign, weight and leg switch strengths as pwl() of the sweep index."""
 
 import sys
 
 CODES = 32
 BITS = ("16", "8", "4", "2", "1")
-KNEE_START = 128
-KNEE_TOP, KNEE_BOTTOM, KNEE_STEP = 1.65, 0.2, 0.01
+END = 127
+KNEE_TOP, KNEE_BOTTOM = 1.65, 0.2
 POINTS_PER_CODE = 8
-KNEE_END = KNEE_START + (KNEE_TOP - KNEE_BOTTOM) / KNEE_STEP / POINTS_PER_CODE
+# a switch turning on does so within the first point; one turning off is ramped down over the
+# other seven, which Newton follows from point to point where a single step fails
+RISE = 1 / POINTS_PER_CODE
 
 # segments of the index: (first index, code at it, direction, weight 64, sign P)
 SEGMENTS = ((0, 0, 1, 1, 1), (32, 31, -1, 1, 0), (64, 0, 1, 0, 0), (96, 31, -1, 0, 1))
@@ -30,19 +32,16 @@ def clean(points):
 def leg_tables(k):
     """O (to the signed output) and U (to DUMP) strengths of leg bit k against the code:
     1 or 0 at each code, and between codes the side turning on is fully on before the
-    other turns off."""
+    other starts to turn off."""
     on = [(0.0, float(bit(0, k)))]
     dump = [(0.0, float(1 - bit(0, k)))]
     for c in range(CODES - 1):
         before, after = bit(c, k), bit(c + 1, k)
         if before == after:
             continue
-        if after:
-            on += [(c, 0.0), (c + 0.5, 1.0)]
-            dump += [(c + 0.5, 1.0), (c + 1, 0.0)]
-        else:
-            dump += [(c, 0.0), (c + 0.5, 1.0)]
-            on += [(c + 0.5, 1.0), (c + 1, 0.0)]
+        rising, falling = (on, dump) if after else (dump, on)
+        rising += [(c, 0.0), (c + RISE, 1.0)]
+        falling += [(c + RISE, 1.0), (c + 1, 0.0)]
     last = CODES - 1
     on.append((float(last), float(bit(last, k))))
     dump.append((float(last), float(1 - bit(last, k))))
@@ -53,22 +52,20 @@ def code_table():
     points = []
     for start, code, direction, _, _ in SEGMENTS:
         points += [(start, code), (start + CODES - 1, code + direction * (CODES - 1))]
-    # pwl() goes on past its last point along the last slope: hold the end
-    return points + [(KNEE_END, points[-1][1])]
+    return points
 
 
 def swap_tables(changes):
     """Strengths of two sides that trade places in the unit interval after each index in
-    `changes` (first side on before it): the side turning on rises in the first half,
-    the side turning off falls in the second."""
+    `changes` (first side on before it), as the leg tables do."""
     first, second = [(0.0, 1.0)], [(0.0, 0.0)]
     state = 0
     for x in changes:
         rising, falling = (second, first) if state == 0 else (first, second)
-        rising += [(x, 0.0), (x + 0.5, 1.0)]
-        falling += [(x + 0.5, 1.0), (x + 1, 0.0)]
+        rising += [(x, 0.0), (x + RISE, 1.0)]
+        falling += [(x + RISE, 1.0), (x + 1, 0.0)]
         state = 1 - state
-    end = KNEE_END
+    end = float(END)
     first.append((end, 1.0 if state == 0 else 0.0))
     second.append((end, 0.0 if state == 0 else 1.0))
     return clean(first), clean(second)
@@ -87,13 +84,31 @@ def pwl(name, node, control, points, width=96):
     return "\n".join(lines)
 
 
-def main():
+def ends():
+    """benches/slave_ends.sp at W = 1: code 0 and 31 on IOUTP (index 0 and 1), then code 31
+    and 0 on IOUTN (index 2 and 3), every leg changing at once."""
+    on = [(0, 0.0), (RISE, 1.0), (2 + RISE, 1.0), (3, 0.0)]
+    dump = [(0, 1.0), (RISE, 1.0), (1, 0.0), (2, 0.0), (2 + RISE, 1.0), (3, 1.0)]
+    sign_p = [(0, 1.0), (1 + RISE, 1.0), (2, 0.0), (3, 0.0)]
+    sign_n = [(0, 0.0), (1, 0.0), (1 + RISE, 1.0), (3, 1.0)]
+    lines = [pwl("bsp", "SP", "IDX", sign_p), pwl("bsn", "SN", "IDX", sign_n), "vw64 W64 0 0", "vw1 W1 0 1"]
+    for tag in BITS:
+        lines += [pwl(f"bo{tag}", f"O{tag}", "IDX", on), pwl(f"bu{tag}", f"U{tag}", "IDX", dump)]
+    return lines
+
+
+def main(argv):
+    if argv not in ([], ["path"], ["ends"]):
+        sys.exit("usage: python3 benches/slave_tables.py [path|ends]")
+    if argv == ["ends"]:
+        sys.stdout.write("\n".join(ends()) + "\n")
+        return
     sign_p, sign_n = swap_tables([31, 95])
     weight_64, weight_1 = swap_tables([63])
     lines = [pwl("bcode", "CODE", "IDX", code_table()),
              pwl("bsp", "SP", "IDX", sign_p), pwl("bsn", "SN", "IDX", sign_n),
              pwl("bw64", "W64", "IDX", weight_64), pwl("bw1", "W1", "IDX", weight_1),
-             pwl("bkd", "KD", "IDX", [(0, KNEE_TOP), (KNEE_START, KNEE_TOP), (KNEE_END, KNEE_BOTTOM)])]
+             pwl("bkd", "KD", "IDX", [(0, KNEE_TOP), (END, KNEE_BOTTOM)])]
     for tag, k in zip(BITS, range(len(BITS) - 1, -1, -1)):
         on, dump = leg_tables(k)
         lines += [pwl(f"bo{tag}", f"O{tag}", "CODE", on), pwl(f"bu{tag}", f"U{tag}", "CODE", dump)]
@@ -101,4 +116,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

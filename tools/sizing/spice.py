@@ -1,6 +1,7 @@
 """ngspice runs of the sizing tools on the kit's models."""
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -25,6 +26,7 @@ def run(name, text, folder):
                             env=dict(os.environ, PDK="ihp-sg13g2"))
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    if result.returncode or "error" in (result.stdout + result.stderr).lower():
+    # ngspice's own errors open their line; figures may carry "error" in their names
+    if result.returncode or re.search(r"^\s*error\b", result.stdout + result.stderr, re.I | re.M):
         raise RuntimeError(f"ngspice failed on {path}; see its .log")
     return result.stdout
