@@ -31,7 +31,7 @@ CROSSINGS = (
 def deck(crossing, models):
     name, process, res, vdd, temp = crossing
     with open(DECK) as handle:
-        title, body = handle.read().split("\n", 1)
+        title, body = handle.read().replace("$ROOT", ROOT).split("\n", 1)
     lines = [f"{title} ({name})", f".lib {models}/cornerMOShv.lib mos_{process}",
              f".lib {models}/cornerRES.lib res_{res}", f".temp {temp:g}", f".param vdd={vdd:g}"]
     lines += [f".include {os.path.join(NETLISTS, cell + '.spice')}" for cell in CELLS]
