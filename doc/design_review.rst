@@ -41,8 +41,11 @@ First review
      - Legs 1, 1/2, the termination or a series device opened give no negative increment, so
        they cannot fail row 2.
      - medium
-     - The planted rung is leg 8; the others are listed misses of row 2.
-     - Open: arrives with the ladder (``unbuilt:fault:ladder_rung_open``).
+     - The planted rung is leg 8; the others are listed misses of row 2 (``tests/misses.md``).
+     - Fault ``ladder_rung_open`` (leg 8's drain on a net of its own) fails row ``ladder_min_increment``
+       of the extracted slave path at all seven corners: the step from code 7 to 8 falls by 11.27 to
+       11.31 steps. Open: with the static bench the fault moves to row 2
+       (``unbuilt:fault:ladder_rung_open``).
    * - 4
      - The row-5 budget left out the replica, the mirror and the ladder at W = 1.
      - high
@@ -72,16 +75,20 @@ First review
      - The output stack does not close hot (sf, 3.0 V, 125 C, W = 64).
      - high
      - Switch pairs double as cascodes; the hot slow corners take bcs rppd.
-     - ``python3 -m loris.model headroom`` and ``tools/sizing/stack_probe.py``: least margin 91 mV
-       (leg 1/2, ss_resbcs_3v0_125) both by hand and in the probe; the unit's margin on the extracted
-       array (row ``array_sat_margin``). Open: the static bench's labelled margins arrive with the
-       ladder and the decoder top.
+     - Row ``stack_margin`` on the extracted master array, master switches and ladder at the seven
+       corners, every on device at every code from labelled node voltages: least 62 mV (leg 16's switch,
+       ss_resbcs_3v0_125 and sf_resbcs_3v0_125), with the bias levels held as the bias generator will
+       hold them (``doc/design.md``, stack table). At five crossings outside the lock the least is
+       64 mV (``tools/sizing/slave_crossings.py``). The hand model and ``tools/sizing/stack_probe.py``
+       remain the first cut.
    * - 8
      - Cold operating points of 256 codes blow the CI budget.
      - medium
      - One warm-started sweep a bench; the first extracted decoder is timed.
-     - The array and mirror benches are DC sweeps (``doc/design.md``, times). Open: the decoder's
-       timing arrives with the decoder top.
+     - The array and mirror benches are DC sweeps; the slave path's bench is one warm sweep of 128
+       codes on about 900 extracted devices, 10,100 iterations and 70 s a corner in CI, and the whole
+       ``.ci/run`` took 44 min 24 s on two cores (``doc/design.md``, times). Open: the decoder's timing
+       arrives with the decoder top.
    * - 9
      - The kit's KLayout LVS deck was said not to exist.
      - low
@@ -120,10 +127,10 @@ Second review
      - medium
      - Both are listed misses of row 1; two own rows hold code 0 and code 31 within 0.25 step of
        their ideal values at every corner.
-     - A schematic ladder at tt, W = 1 (``tools/sizing/ladder_mc.py``): the termination opened moves
-       code 31 by +0.484 step and leg 1/2 opened moves code 0 by -0.484 step against the unfaulted run.
-       ``loris.model.measure.errors`` gives each code's error for the two rows. Open: the rows and the
-       two faults arrive with the ladder (``signoff/pending``).
+     - Rows ``code0_error`` and ``code31_error`` (``benches/slave_ends.sp``, extracted cells, seven
+       corners): at most 0.0092 and 0.0113 step healthy, so the code-31 row gates. Faults
+       ``leg_half_open`` and ``termination_open`` fail them with 0.499 and 0.51 step. The misses of rows 1
+       and 2 are listed in ``tests/misses.md``.
    * - 2
      - The drift row was left to a V_REF source that cannot move it.
      - medium
@@ -133,7 +140,8 @@ Second review
      - A sign pair on top of the leg switches leaves 38 to 56 mV at ss, 125 C.
      - high
      - The sign is merged into three-way leg switches.
-     - The headroom model and the stack probe use three-way switches: 91 mV least margin.
+     - Cell ``ladder`` draws three-way switches of 8/1 um elements; row ``stack_margin`` holds at least
+       62 mV at the seven corners (first review, finding 7).
 
 Third review
 ------------
@@ -154,8 +162,10 @@ Third review
      - R sits under its own always-on device at VBM; the code-31 row gates only once the healthy
        error is under 0.1 step at every corner.
      - Row ``mirror_headroom``: the cascode's input stays at or above 0.8 V with 14.4 uA in, at every
-       corner (0.894 V at ss_resbcs_3v0_m40 in the schematic). Open: the replica's device arrives with
-       the reference loop.
+       corner (0.894 V at ss_resbcs_3v0_m40 in the schematic). R's four always-on elements at VBM are
+       drawn in cell ``master_switches``; the slave path holds their drain at 1.5 V, and the healthy
+       code-31 error is at most 0.0113 step at the seven corners. Open: the supply figure (row 4)
+       arrives with the reference loop and the decoder top.
    * - 2
      - The rhigh share moves with the resistor corner.
      - medium
@@ -164,14 +174,19 @@ Third review
    * - 3
      - The area budget left out the ladder.
      - low
-     - The ladder's own issue studies size against headroom and area.
-     - Open: arrives with the ladder.
+     - The ladder's size was studied against headroom, code error and area; the miss of the area
+       stretch row is recorded with its figures.
+     - ``tools/sizing/ladder_study.py`` (five sizes of M at the seven corners); ``doc/design.md``,
+       area: the ladder is drawn at 52,593 um2 and master_switches at 13,842 um2, 93,613 um2 with the
+       array, against 50,000 um2 for the whole decoder.
    * - 4
      - The probe ran at other corners than the lock's.
      - medium
      - Every stack figure is taken at the seven locked corners with that corner's I_REF.
      - ``python3 -m loris.model headroom`` and ``tools/sizing/stack_probe.py``, with I_REF per corner
-       from the drift model.
+       from the drift model; the slave path's benches run at the seven locked corners with I_REF
+       through a drawn R_R at each corner's resistance (rows ``ladder_code_error`` to
+       ``stack_margin``).
    * - 5
      - The drift figures had the wrong sign.
      - low
@@ -205,11 +220,39 @@ Found in this project's runs
      - With VBM fixed, the unit drains sit at 0.469 V at ss_resbcs_3v0_m40, below the 0.5 V the
        array bench holds them at (the unit keeps 167 mV there).
      - low
-     - None yet: the bias generator sets VBM per corner.
-     - ``tools/sizing/stack_probe.py``. Open: arrives with the bias generator.
+     - VBM, VGL and VBL track the corner: the slave path's bench holds them with replica diodes on
+       I_REF, as the bias generator must.
+     - ``tools/sizing/stack_probe.py``; row ``stack_margin`` (the unit drains sit at 0.595 to 0.600 V
+       at full scale, 71 mV above the knee at fs_3v6_m40). Open: the generator itself arrives with the
+       reference loop (``unbuilt:cell:reference_loop``).
    * - P4
      - Dump-side master switches drained at VDD draw up to 1.8 uA of substrate current in PSP
        (ff, -40 C, 3.6 V), which the supply model leaves out.
      - low
      - None needed: 0.4 % of the fixed draw, with 125.9 uA left under row 6.
      - ``tools/sizing/stack_probe.py``.
+   * - P5
+     - A leg switched to DUMP sits 27 to 40 mV above one switched to an output, through the switch's
+       DIBL, and the leg's own DIBL in weak inversion turns that into up to 1.3 % of leg 16 at
+       W = 1, -40 C: 0.24 step of code error with M = 160/2 um and 8/0.5 um switch elements.
+     - high
+     - Ladder L of 3 um (M = 240/3 um) and switch elements of 8/1 um, which cut the offset to 11 to
+       17 mV.
+     - Row ``ladder_code_error``: at most 0.099 step at the seven corners (ff_resbcs_3v6_m40);
+       ``tools/sizing/ladder_study.py`` for the ladder sizes.
+   * - P6
+     - A gate stepped from VBL to VSS in one DC point does not converge from the last point, and on
+       the extracted netlists the first point at -40 C could settle where the servo's replica carries
+       nothing.
+     - medium
+     - Switches turn on at once and are ramped off over seven points; 1 pS from every node to
+       ground; a run prints no figures when the servo misses 4 I_REF at any code by 0.01 %.
+     - ``benches/slave_path.sp`` and ``benches/slave_ends.sp`` (the servo check); ``doc/design.md``,
+       benches.
+   * - P7
+     - A fault aimed at a row reruns that row's bench at every corner, one run at a time, so three
+       faults on the full sweep did not fit CI's budget.
+     - medium
+     - code0_error and code31_error come from a four-code bench of the same circuit
+       (``benches/slave_ends.sp``); only ``ladder_rung_open`` reruns the full sweep.
+     - ``.ci/run`` on a clean clone on two cores (``doc/design.md``, times).

@@ -1,9 +1,9 @@
 # loris
 
 loris is a Python library on klayout.db that draws matched SG13G2 3.3 V analog structures
-(unit current-source arrays now; cascode and Wilson mirrors, interdigitated differential
-pairs, M-2M ladder tiles, rppd resistor arrays, guard rings, a channel router and hv logic
-gates as they are built) from a small description, and writes for each cell its GDS, a SPICE
+(unit current-source arrays, cascode and Wilson mirrors, M-2M ladders with three-way leg
+switches, switch arrays and guard rings now; interdigitated differential pairs, rppd resistor
+arrays, the full channel router and hv logic gates as they are built) from a small description, and writes for each cell its GDS, a SPICE
 netlist written from the description (never read back from the layout) and, for blocks, a
 LEF. Its proof is a transistor-level CMOS port of a 1985 A-law (A-128) PCM decoder on the
 IHP SG13G2 kit. What is built and what is still open is listed in `signoff/pending`.
@@ -34,9 +34,9 @@ ladder, budget, drift, supply, headroom).
 
 ## Layout
 
-    loris/            the library (pdk, devices, geom, patterns, array, mirrors, rings, router, lvs, build, checks/, model/)
+    loris/            the library (pdk, devices, geom, patterns, array, mirrors, rows, ladder, switches, rings, router, lvs, build, checks/, model/)
     cells/            one description per cell
-    benches/          ngspice decks
+    benches/          ngspice decks (and the generator of the slave benches' control tables)
     signoff/          decoder.toml, the locked decoder.limits.toml, pending
     tests/            pytest; cases/ (own inputs), faults/ (patches)
     tools/sizing/     sizing and study scripts
