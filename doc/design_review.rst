@@ -250,8 +250,9 @@ Found in this project's runs
      - ``benches/slave_path.sp`` and ``benches/slave_ends.sp`` (the servo check); ``doc/design.md``,
        benches.
    * - P7
-     - A fault aimed at a row reruns that row's bench at every corner, one run at a time, so three
-       faults on the full sweep did not fit CI's budget.
+     - A fault aimed at a row reruns that row's bench at every corner, one run at a time; with three
+       faults on the full sweep a two-core CI run would take about an hour (estimated from the times
+       of the two-core run, not run).
      - medium
      - code0_error and code31_error come from a four-code bench of the same circuit
        (``benches/slave_ends.sp``); only ``ladder_rung_open`` reruns the full sweep.
