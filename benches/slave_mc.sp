@@ -19,12 +19,9 @@ iw1 MS 0 {iw1}
 xlad MS IOUTP IOUTN DUMP VGL VBL VSS G16P G16N G16D G8P G8N G8D G4P G4N G4D G2P G2N G2D
 + G1P G1N G1D GHP GHN GHD ladder
 
-* code 0 at index 0 and code 16 at index 1: leg 16 moves from DUMP to IOUTP, its IOUTP switch
-* fully on at the first of eight points and its DUMP switch then ramped off, so that the sweep
-* stays warm; legs 8 to 1 stay on DUMP, leg 1/2 on IOUTP
-vidx IDX 0 0
-bg16p G16P 0 v = {vbl} * pwl(v(IDX), 0, 0, 0.125, 1, 1, 1)
-bg16d G16D 0 v = {vbl} * pwl(v(IDX), 0, 1, 0.125, 1, 1, 0)
+* code 0 to start: legs 16 to 1 on DUMP, leg 1/2 on IOUTP
+vg16p G16P 0 0
+vg16d G16D 0 {vbl}
 vg16n G16N 0 0
 vg8n G8N 0 0
 vg8p G8P 0 0
@@ -47,10 +44,18 @@ vghd GHD 0 0
 
 .control
 set num_threads=1
-dc vidx 0 1 0.125
-let iout = -i(voutp)
+op
+let i0 = -i(voutp)
+set code0 = "$&i0"
+
+* code 16: leg 16 to IOUTP
+let vb = v(VBL)
+alter vg16d dc = 0
+alter vg16p dc = $&vb
+op
+let i16 = -i(voutp)
 let iin = -(i(voutp) + i(voutn) + i(vdump))
-let leg16_split_pct = 100 * ((iout[8] - iout[0]) / iin[8] - 0.5)
+let leg16_split_pct = 100 * ((i16 - $code0) / iin - 0.5)
 print leg16_split_pct
 .endc
 .end

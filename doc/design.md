@@ -555,7 +555,10 @@ misses 4 I_REF at any code by more than 0.01 %.
 W = 1 on each output, in 25 points. It carries code0_error and code31_error, so that the two
 faults aimed at them run a short bench. Its figures equal slave_path's at tt (0.00133 and
 0.00605 step on the schematic netlists). `benches/slave_mc.sp` drives the extracted ladder
-alone with 3.2 uA and reads leg 16's share at W = 1.
+alone with 3.2 uA and reads leg 16's share at W = 1. It takes two operating points, code 0 and code 16. A
+warm sweep between them was tried; at sample 30 its first point failed gmin and source
+stepping, fell to ngspice's transient operating point and ran for over 28 minutes, while the
+two operating points converge there in 14 s.
 
 ### Stack (run: `.ci/run` on a clean clone of aeb4e40 on two cores, 2026-12-23; extracted cells)
 
