@@ -13,6 +13,7 @@ RISE = 1 / POINTS_PER_CODE
 
 # segments of the index: (first index, code at it, direction, weight 64, sign P)
 SEGMENTS = ((0, 0, 1, 1, 1), (32, 31, -1, 1, 0), (64, 0, 1, 0, 0), (96, 31, -1, 0, 1))
+WEIGHT, SIGN = 3, 4
 
 
 def bit(code, k):
@@ -55,12 +56,19 @@ def code_table():
     return points
 
 
-def swap_tables(changes):
-    """Strengths of two sides that trade places in the unit interval after each index in
-    `changes` (first side on before it), as the leg tables do."""
+def changes(field):
+    """The index before each segment that changes the segment field `field`: the unit
+    interval in which the two sides trade places."""
+    return [after[0] - 1 for before, after in zip(SEGMENTS, SEGMENTS[1:])
+            if before[field] != after[field]]
+
+
+def swap_tables(indexes):
+    """Strengths of two sides that trade places in the unit interval after each of the
+    `indexes` (first side on before it), as the leg tables do."""
     first, second = [(0.0, 1.0)], [(0.0, 0.0)]
     state = 0
-    for x in changes:
+    for x in indexes:
         rising, falling = (second, first) if state == 0 else (first, second)
         rising += [(x, 0.0), (x + RISE, 1.0)]
         falling += [(x + RISE, 1.0), (x + 1, 0.0)]
@@ -103,8 +111,8 @@ def main(argv):
     if argv == ["ends"]:
         sys.stdout.write("\n".join(ends()) + "\n")
         return
-    sign_p, sign_n = swap_tables([31, 95])
-    weight_64, weight_1 = swap_tables([63])
+    sign_p, sign_n = swap_tables(changes(SIGN))
+    weight_64, weight_1 = swap_tables(changes(WEIGHT))
     lines = [pwl("bcode", "CODE", "IDX", code_table()),
              pwl("bsp", "SP", "IDX", sign_p), pwl("bsn", "SN", "IDX", sign_n),
              pwl("bw64", "W64", "IDX", weight_64), pwl("bw1", "W1", "IDX", weight_1),
