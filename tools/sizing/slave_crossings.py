@@ -4,6 +4,7 @@ import concurrent.futures
 import os
 import re
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -13,9 +14,9 @@ RUN = os.path.join(ROOT, "build", "sizing", "slave_crossings")
 DECK = os.path.join(ROOT, "benches", "slave_path.sp")
 NETLISTS = os.path.join(ROOT, "build", "signoff", "decoder", "netlists")
 CELLS = ("master_array", "master_switches", "ladder")
+CONFIG = os.path.join(ROOT, "signoff", "decoder.toml")
 FIGURES = ("ladder_code_error", "ladder_min_increment", "code0_error", "code31_error", "stack_margin_v")
-LIMITS = {"ladder_code_error": ("max", 0.25), "ladder_min_increment": ("min", 0.0),
-          "code0_error": ("max", 0.25), "code31_error": ("max", 0.25), "stack_margin_v": ("min", 0.05)}
+BENCHES = ("slave_path", "slave_ends")
 
 # (name, process, resistor corner, vdd, temperature): slow and cold, fast and hot at low
 # supply, and the resistors against the transistors
@@ -48,9 +49,25 @@ def figures(stdout):
     return found, least.group(1) if least else "?"
 
 
-def holds(name, value):
-    sense, limit = LIMITS[name]
-    return value <= limit if sense == "max" else value >= limit
+def load_limits(path=CONFIG):
+    """{figure: (min, max)} of the rows on the slave path's benches in signoff/decoder.toml;
+    slave_path prints every one of them, code0_error and code31_error as slave_ends does."""
+    with open(path, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    limits = {}
+    for row in rows:
+        bench, _, figure = row["figure"].partition(".")
+        if bench in BENCHES and figure in FIGURES:
+            limits[figure] = (row.get("min"), row.get("max"))
+    missing = [name for name in FIGURES if name not in limits]
+    if missing:
+        sys.exit(f"{path} has no row for {', '.join(missing)}")
+    return limits
+
+
+def holds(limit, value):
+    low, high = limit
+    return (low is None or value >= low) and (high is None or value <= high)
 
 
 def main():
@@ -58,6 +75,7 @@ def main():
         path = os.path.join(NETLISTS, cell + ".spice")
         if not os.path.exists(path):
             sys.exit(f"no extracted netlist {path}: run signoff first")
+    limits = load_limits()
     spice.prepare(RUN)
     models = spice.kit_models()
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(CROSSINGS)) as pool:
@@ -73,7 +91,7 @@ def main():
             continue
         cells = []
         for name in FIGURES:
-            mark = "" if holds(name, found[name]) else " (miss)"
+            mark = "" if holds(limits[name], found[name]) else " (miss)"
             if mark:
                 failed.append(f"{crossing[0]}: {name}")
             cells.append(f"{found[name]:.4g}{mark}")
