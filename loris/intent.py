@@ -4,6 +4,9 @@ import json
 import os
 
 KEYS = ("cell", "grid", "groups", "gate_net", "dummy_net", "nets", "rings")
+# optional: each group's own gate net, and the net of the groups' other diffusion where it is
+# not the dummy net (a differential pair's tail)
+OPTIONAL = ("gate_nets", "source_net")
 
 
 class IntentError(ValueError):
@@ -18,9 +21,11 @@ def ring(supply, kind, outer=None):
     return entry
 
 
-def unit_array(cell, grid, groups, gate_net, dummy_net, nets, rings):
-    """groups maps each group's drain net to its unit count; rings are ring() entries."""
-    return {
+def unit_array(cell, grid, groups, gate_net, dummy_net, nets, rings, gate_nets=None,
+               source_net=None):
+    """groups maps each group's drain net to its unit count; rings are ring() entries;
+    gate_nets maps a group's drain net to its gate net where groups have gates of their own."""
+    intent = {
         "cell": cell,
         "grid": grid,
         "groups": dict(groups),
@@ -29,10 +34,15 @@ def unit_array(cell, grid, groups, gate_net, dummy_net, nets, rings):
         "nets": list(nets),
         "rings": list(rings),
     }
+    if gate_nets is not None:
+        intent["gate_nets"] = dict(gate_nets)
+    if source_net is not None:
+        intent["source_net"] = source_net
+    return intent
 
 
 def read(intent):
-    """An intent dict, or the path of an intent file, checked against KEYS."""
+    """An intent dict, or the path of an intent file, checked against KEYS and OPTIONAL."""
     if isinstance(intent, (str, os.PathLike)):
         try:
             with open(intent) as handle:
@@ -53,4 +63,21 @@ def read(intent):
             raise ValueError
     except (TypeError, ValueError):
         raise IntentError(f"intent grid {intent['grid']!r} is not a positive length")
+    _read_optional(intent)
     return intent
+
+
+def _read_optional(intent):
+    groups = intent["groups"]
+    if "gate_nets" in intent:
+        gate_nets = intent["gate_nets"]
+        if not isinstance(gate_nets, dict) or not all(isinstance(net, str) for net in gate_nets.values()):
+            raise IntentError(f"intent gate_nets {gate_nets!r} is not an object of net names")
+        strangers = sorted(str(key) for key in gate_nets if key not in groups)
+        if strangers:
+            raise IntentError(f"intent gate_nets names {', '.join(strangers)}, no group")
+        ungated = [group for group in groups if group not in gate_nets]
+        if ungated and not isinstance(intent["gate_net"], str):
+            raise IntentError(f"intent gives no gate net for {', '.join(ungated)}")
+    if "source_net" in intent and not isinstance(intent["source_net"], str):
+        raise IntentError(f"intent source_net {intent['source_net']!r} is not a net name")

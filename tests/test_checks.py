@@ -426,3 +426,71 @@ def test_full_size_array_is_fast():
     assert len(extracted.units) == 187
     assert all(result.ok for result in results), [result.line() for result in results]
     assert elapsed < 20, elapsed
+
+
+PAIR = ["XXXXXX", "XABBAX", "XBAABX", "XXXXXX"]
+PAIR_MOVED = ["XXXXXX", "AXBBAX", "XBAABX", "XXXXXX"]   # one DA unit a slot to the left
+
+
+def build_pair(rows=PAIR, **options):
+    return synth.build(rows, {"A": "DA", "B": "DB"}, pmos=True, gate_nets={"DA": "INP", "DB": "INN"},
+                       source_net="TAIL", **options)
+
+
+@pytest.mark.parametrize("strips", [False, True])
+@pytest.mark.parametrize("outer", [False, True])
+def test_pair_clean_passes(strips, outer):
+    layout, intent, _ = build_pair(tie_strips=strips, ring_outer=outer)
+    assert intent["rings"][0]["kind"] == "ntap" and intent["gate_net"] is None
+    results = run_all(layout, intent)
+    assert all(result.ok for result in results), [result.line() for result in results]
+    assert results[2].message.startswith("ring 0 (ntap, VDD)")
+
+
+def test_pair_cli_pass(tmp_path):
+    gds, intent_path = write_case(tmp_path, PAIR, legend={"A": "DA", "B": "DB"}, pmos=True,
+                                  gate_nets={"DA": "INP", "DB": "INN"}, source_net="TAIL")
+    status, out = cli(gds, "--intent", intent_path)
+    assert status == 0, out
+    assert [line.split()[1] for line in out.strip().splitlines()] == ["PASS"] * 5
+
+
+def test_pair_centroid_unit_moved_one_slot_fails():
+    layout, intent, info = build_pair(PAIR_MOVED)
+    result = check_centroid(layout, intent)
+    assert not result.ok
+    assert result.worst == ("DA", Fraction(info["pitch"][0], 4))
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+@pytest.mark.parametrize("width", [None, 1])
+@pytest.mark.parametrize("outer", [False, True])
+def test_pair_ring_ntap_side_deleted_fails(side, width, outer):
+    layout, intent, _ = build_pair(ring_gaps={"ntap": (side, width)}, ring_outer=outer)
+    result = check_ring(layout, intent)
+    assert not result.ok, result.message
+
+
+def test_pair_ring_drawn_as_ptap_fails():
+    layout, intent, _ = build_pair(ring_kind="ptap")
+    result = check_ring(layout, intent)
+    assert not result.ok and "no closed well-tie loop" in result.message, result.message
+
+
+def test_ring_ptap_layout_under_ntap_intent_fails():
+    layout, intent, _ = build()
+    intent["rings"][0]["kind"] = "ntap"
+    result = check_ring(layout, intent)
+    assert not result.ok and "well-tie" in result.message, result.message
+
+
+def test_pair_connected_gate_on_other_gate_net_fails():
+    layout, intent, _ = build_pair(unit_gates={(1, 1): "INN"})
+    result = check_connected(layout, intent)
+    assert not result.ok and "of DA with gate on INN, not INP" in result.message, result.message
+
+
+def test_pair_connected_source_on_dummy_net_fails():
+    layout, intent, _ = build_pair(unit_sources={(2, 1): "VDD"})
+    result = check_connected(layout, intent)
+    assert not result.ok and "of DB: diffusions on VDD, DB, not DB and TAIL" in result.message, result.message

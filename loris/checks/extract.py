@@ -11,6 +11,7 @@ from .. import pdk
 
 GDS_MAGIC = b"\x00\x06\x00\x02"   # HEADER record, 6 bytes
 ROUTED = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
+TIES = ("ptap", "ntap")
 TEXT_OF = {"Metal1": "Metal1.text", "Metal2": "Metal2.text", "Metal3": "Metal3.text"}
 BUCKET = 20000   # dbu
 
@@ -113,12 +114,18 @@ class Extraction:
         return db.Region(top.begin_shapes_rec(layer_index))
 
     def _regions(self, top):
-        regions = {name: self._raw(top, name) for name in ("Activ", "GatPoly", "pSD") + ROUTED}
+        regions = {name: self._raw(top, name) for name in ("Activ", "GatPoly", "pSD", "NWell") + ROUTED}
         for region in regions.values():
             region.merge()
+        well = regions["NWell"]
         regions["gate"] = regions["Activ"] & regions["GatPoly"]
-        regions["sd"] = regions["Activ"] - regions["GatPoly"] - regions["pSD"]
-        regions["ptap"] = (regions["Activ"] & regions["pSD"]) - regions["GatPoly"]
+
+        # terminals and ties, by implant and well
+        n_plus = regions["Activ"] - regions["GatPoly"] - regions["pSD"]
+        p_plus = (regions["Activ"] & regions["pSD"]) - regions["GatPoly"]
+        regions["sd"] = (n_plus - well) + (p_plus & well)
+        regions["ptap"] = p_plus - well
+        regions["ntap"] = n_plus & well
         regions["poly"] = regions["GatPoly"]
         self.regions = regions
 
@@ -126,10 +133,10 @@ class Extraction:
         l2n = db.LayoutToNetlist(self.top.name, self.dbu)
         l2n.threads = 1
         regions = self.regions
-        for name in ("sd", "ptap", "poly") + ROUTED:
+        for name in ("sd",) + TIES + ("poly",) + ROUTED:
             l2n.register(regions[name], name)
             l2n.connect(regions[name])
-        for lower in ("sd", "ptap", "poly"):
+        for lower in ("sd",) + TIES + ("poly",):
             l2n.connect(regions[lower], regions["Cont"])
         for below, above in zip(ROUTED, ROUTED[1:]):
             l2n.connect(regions[below], regions[above])

@@ -6,7 +6,9 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from .extract import ROUTED, extraction
+from .extract import ROUTED, TIES, extraction
+
+TIE_NAME = {"ptap": "substrate-tie", "ntap": "well-tie"}
 
 
 @dataclass
@@ -186,10 +188,18 @@ def _loops(extracted, region):
     return loops
 
 
-def _tie_net(extracted, loop):
+def _tie_region(extracted, kind):
+    """Tie Activ of one kind, GatPoly crossings included: p+ outside NWell, n+ inside."""
+    regions = extracted.regions
+    if kind == "ptap":
+        return (regions["Activ"] & regions["pSD"]) - regions["NWell"]
+    return (regions["Activ"] - regions["pSD"]) & regions["NWell"]
+
+
+def _tie_net(extracted, loop, kind):
     """Net of a tie loop, probed on a part of it that is not under GatPoly."""
     for poly in (db.Region(loop) - extracted.regions["GatPoly"]).each_merged():
-        return extracted.net_of_poly("ptap", poly)
+        return extracted.net_of_poly(kind, poly)
     return None
 
 
@@ -215,18 +225,22 @@ def check_ring(layout_or_path, intent=None):
     rings = extracted.intent["rings"]
     if not rings:
         return Result(name, False, "the intent lists no ring", ["no ring in intent"])
-    regions = extracted.regions
-    tie_loops = [(poly, _tie_net(extracted, poly)) for poly in _loops(extracted, regions["Activ"] & regions["pSD"])]
-    metal_loops = [(poly, extracted.net_of_poly("Metal1", poly)) for poly in _loops(extracted, regions["Metal1"])]
+    tie_loops_of = {}
+    metal_loops = [(poly, extracted.net_of_poly("Metal1", poly))
+                   for poly in _loops(extracted, extracted.regions["Metal1"])]
     unit_count = len(extracted.units)
     problems, done = [], []
     used_ties, used_metals = set(), set()
     for k, ring in enumerate(rings):
         supply, kind = ring.get("supply"), ring.get("kind")
         tag = f"ring {k} ({kind}, {supply})"
-        if kind != "ptap":
-            problems.append(f"{tag}: kind {kind!r} is not checked (only ptap)")
+        if kind not in TIES:
+            problems.append(f"{tag}: kind {kind!r} is not checked (only {', '.join(TIES)})")
             continue
+        if kind not in tie_loops_of:
+            tie_loops_of[kind] = [(poly, _tie_net(extracted, poly, kind))
+                                  for poly in _loops(extracted, _tie_region(extracted, kind))]
+        tie_loops = tie_loops_of[kind]
         pieces = extracted.pieces_of.get(supply, set()) - {None}
         if len(pieces) != 1:
             problems.append(f"{tag}: supply label on {len(pieces)} net pieces, not one")
@@ -235,13 +249,13 @@ def check_ring(layout_or_path, intent=None):
 
         # tie loop
         if not tie_loops:
-            problems.append(f"{tag}: no closed substrate-tie loop around all {unit_count} unit gates")
+            problems.append(f"{tag}: no closed {TIE_NAME[kind]} loop around all {unit_count} unit gates")
             continue
         tie_index = next((i for i, (_, net) in enumerate(tie_loops)
-                          if net == supply_net and i not in used_ties), None)
+                          if net == supply_net and (kind, i) not in used_ties), None)
         if tie_index is None:
             nets = ", ".join(extracted.net_text(net) for _, net in tie_loops)
-            problems.append(f"{tag}: substrate-tie loop on {nets}, not on {supply}")
+            problems.append(f"{tag}: {TIE_NAME[kind]} loop on {nets}, not on {supply}")
             continue
 
         # metal loop
@@ -270,7 +284,7 @@ def check_ring(layout_or_path, intent=None):
                 problems.append(f"{tag}: " + ("; ".join(off) if wanted is not None else "bad outer")
                                 + f", intent outer {ring['outer']}")
                 continue
-        used_ties.add(tie_index)
+        used_ties.add((kind, tie_index))
         used_metals.add(metal_index)
         done.append(tag)
     if problems:
@@ -305,7 +319,9 @@ def check_connected(layout_or_path, intent=None):
         problems.append(f"no unit gates in cell {extracted.top.name}")
 
     # units in their roles
-    gate_net, dummy = extracted.intent["gate_net"], extracted.intent["dummy_net"]
+    dummy = extracted.intent["dummy_net"]
+    gate_nets = extracted.intent.get("gate_nets", {})
+    source = extracted.intent.get("source_net", dummy)
     for unit in extracted.units:
         where = _where(extracted, unit)
         gate_names = extracted.listed_names(unit.gate_net)
@@ -322,12 +338,13 @@ def check_connected(layout_or_path, intent=None):
             if gate_names != [dummy]:
                 problems.append(f"{where} dummy with gate on {'+'.join(gate_names)}, not {dummy}")
         elif kind == "group":
+            gate_net = gate_nets.get(what, extracted.intent["gate_net"])
             if gate_names != [gate_net]:
                 problems.append(f"{where} of {what} with gate on {'+'.join(gate_names)}, not {gate_net}")
             rest = [names for names in sd_names if names != [what]]
-            if len(sd_names) != 2 or rest != [[dummy]]:
+            if len(sd_names) != 2 or rest != [[source]]:
                 problems.append(f"{where} of {what}: diffusions on "
-                                f"{', '.join('+'.join(names) for names in sd_names)}, not {what} and {dummy}")
+                                f"{', '.join('+'.join(names) for names in sd_names)}, not {what} and {source}")
         else:
             problems.append(f"{where} {what}")
     if problems:

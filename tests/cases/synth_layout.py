@@ -43,17 +43,30 @@ def remove_label(layout, name, cell="master_array"):
 
 
 def build(rows, legend=None, *, W=2000, L=500, pitch=None, offsets=None, sizes=None,
-          ring=True, ring_net="VSS", ring_cont=True, ring_gaps=None, ring_psd=100, ring_outer=False, tie_strips=False,
-          break_drain=(), cell="master_array", group_order=None):
+          ring=True, ring_net="supply", ring_cont=True, ring_gaps=None, ring_psd=100, ring_outer=False, tie_strips=False,
+          break_drain=(), cell="master_array", group_order=None, pmos=False, ring_kind=None,
+          gate_nets=None, source_net=None, unit_gates=None, unit_sources=None):
     """(layout, intent, info) of an array given as rows of slot keys, top row first.
 
     A slot key is '.' (empty), 'X' (dummy) or a group key of `legend`; slots are (column, row)
     with rows counted from the top. `offsets` and `sizes` move or resize single units,
-    `ring_gaps` ({"ptap" | "Metal1": (side, width)}) cuts a slit across one ring side, or
+    `ring_gaps` ({"ptap" | "ntap" | "Metal1": (side, width)}) cuts a slit across one ring side, or
     deletes the side for width None, and `break_drain` leaves units' drains floating.
+    `ring_net` is "supply" (the dummy net), a gate net or None.
+
+    With `pmos` the units get pSD, everything sits in NWell, the supply is VDD and the ring
+    is drawn as `ring_kind` (ntap unless given) under an ntap intent. `gate_nets` maps groups
+    to at most two gate nets (default VGM for all), `source_net` puts the group units' sources
+    on a net of their own, and `unit_gates` and `unit_sources` rewire single units' gates and
+    sources to another gate net or to the supply.
     """
     legend = dict(LEGEND if legend is None else legend)
     offsets, sizes, ring_gaps = offsets or {}, sizes or {}, ring_gaps or {}
+    unit_gates, unit_sources = unit_gates or {}, unit_sources or {}
+    supply = "VDD" if pmos else "VSS"
+    intent_kind = "ntap" if pmos else "ptap"
+    ring_kind = ring_kind or intent_kind
+    ring_net = supply if ring_net == "supply" else ring_net
     row_count, column_count = len(rows), len(rows[0])
     assert all(len(row) == column_count for row in rows)
     size = {}
@@ -78,6 +91,9 @@ def build(rows, legend=None, *, W=2000, L=500, pitch=None, offsets=None, sizes=N
                 groups.append(legend[key])
     if group_order:
         groups = list(group_order)
+    gate_of = {group: (gate_nets or {}).get(group, "VGM") for group in groups}
+    gate_list = list(dict.fromkeys(gate_of.values()))
+    assert len(gate_list) <= 2
     array_top = row_count * py
     bus_y = {group: array_top + 300 + k * 500 for k, group in enumerate(groups)}
     array_right = column_count * px
@@ -106,6 +122,8 @@ def build(rows, legend=None, *, W=2000, L=500, pitch=None, offsets=None, sizes=N
             gate_left = ux + 600
             gate_x = gate_left + l // 2
             box("Activ", ux, uy + 1000, ux + 1200 + l, top_y)
+            if pmos:
+                box("pSD", ux - 200, uy + 800, ux + 1400 + l, top_y + 200)
             box("GatPoly", gate_left, uy + 800, gate_left + l, top_y + 700)
             box("GatPoly", gate_x - 250, top_y + 300, gate_x + 250, top_y + 700)
             box("Cont", gate_x - 80, top_y + 420, gate_x + 80, top_y + 580)
@@ -121,12 +139,17 @@ def build(rows, legend=None, *, W=2000, L=500, pitch=None, offsets=None, sizes=N
                 continue
             net = legend[key]
             counts[net] = counts.get(net, 0) + 1
-            box("Metal1", source_x, y0 + 200, source_x + 300, top_y)
+            if source_net and unit_sources.get((c, r)) != supply:
+                box("Metal1", source_x, y0 + 600, source_x + 300, top_y)
+                box("Via1", source_x + 55, y0 + 655, source_x + 245, y0 + 845)
+            else:
+                box("Metal1", source_x, y0 + 200, source_x + 300, top_y)
             box("Metal1", drain_x, uy + 1000, drain_x + 300, top_y)
 
-            # gate to the VGM rail
-            box("Metal1", gate_x - 200, top_y + 300, gate_x + 200, y0 + rail_y + 300)
-            box("Via1", gate_x - 95, y0 + rail_y + 55, gate_x + 95, y0 + rail_y + 245)
+            # gate to its gate rail
+            rail = y0 + rail_y + 400 * gate_list.index(unit_gates.get((c, r), gate_of[net]))
+            box("Metal1", gate_x - 200, top_y + 300, gate_x + 200, rail + 300)
+            box("Via1", gate_x - 95, rail + 55, gate_x + 95, rail + 245)
 
             # drain to its track and up to its bus
             track_x = x0 + channel_x + level * TRACK_PITCH
@@ -142,18 +165,35 @@ def build(rows, legend=None, *, W=2000, L=500, pitch=None, offsets=None, sizes=N
     # rails, spines, buses, labels
     xi1, yi1 = -2500, -800
     xi2, yi2 = array_right + 500, array_top + 300 + len(groups) * 500 + 300
-    vss_left = xi1 - 300 if (ring and ring_net == "VSS") else -1000
+    vss_left = xi1 - 300 if (ring and ring_net == supply) else -1000
     for level in range(row_count):
         y0 = level * py
         box("Metal1", vss_left, y0 + 200, array_right, y0 + 500)
         box("Metal2", -1700, y0 + rail_y, array_right, y0 + rail_y + 300)
     box("Metal1", -1000, 200, -700, (row_count - 1) * py + 500)
-    vgm_bottom = yi1 - 400 if (ring and ring_net == "VGM") else rail_y
+    vgm_bottom = yi1 - 400 if (ring and ring_net == gate_list[0]) else rail_y
     box("Metal2", -1700, vgm_bottom, -1400, (row_count - 1) * py + rail_y + 300)
-    add_label(layout, "Metal1", "VSS", -850, 350, cell)
-    add_label(layout, "Metal2", "VGM", -1550, rail_y + 150, cell)
+    add_label(layout, "Metal1", supply, -850, 350, cell)
+    add_label(layout, "Metal2", gate_list[0], -1550, rail_y + 150, cell)
     info["vss_label"] = (-850, 350)
     info["vgm_spine"] = (-1700, vgm_bottom, -1400, (row_count - 1) * py + rail_y + 300)
+
+    # second gate net: rails above the first, spine right of the array
+    if len(gate_list) > 1:
+        for level in range(row_count):
+            y0 = level * py
+            box("Metal2", 0, y0 + rail_y + 400, array_right + 400, y0 + rail_y + 700)
+        box("Metal2", array_right + 100, rail_y + 400, array_right + 400, (row_count - 1) * py + rail_y + 700)
+        add_label(layout, "Metal2", gate_list[1], array_right + 250, rail_y + 550, cell)
+
+    # source net: Metal2 rails under the units, a Metal3 spine left of the array
+    if source_net:
+        for level in range(row_count):
+            y0 = level * py
+            box("Metal2", -1200, y0 + 600, array_right, y0 + 900)
+            box("Via2", -1195, y0 + 655, -1005, y0 + 845)
+        box("Metal3", -1200, 600, -1000, (row_count - 1) * py + 900)
+        add_label(layout, "Metal3", source_net, -1100, 750, cell)
     for group, bus in bus_y.items():
         box("Metal2", bus_left, bus, array_right, bus + 250)
         add_label(layout, "Metal2", group, bus_left + 200, bus + 125, cell)
@@ -162,24 +202,29 @@ def build(rows, legend=None, *, W=2000, L=500, pitch=None, offsets=None, sizes=N
         for level in range(row_count):
             y0 = level * py
             box("Activ", xi1, y0 + 250, xi2, y0 + 450)
-            box("pSD", xi1, y0 + 150, xi2, y0 + 550)
+            if not pmos:
+                box("pSD", xi1, y0 + 150, xi2, y0 + 550)
             for x in range(-900, array_right - 300, 1000):
                 box("Cont", x, y0 + 270, x + 160, y0 + 430)
 
     info["ring_inner"] = (xi1, yi1, xi2, yi2)
     if ring:
-        _ring(layout, top, box, (xi1, yi1, xi2, yi2), ring_cont, ring_gaps, ring_psd)
-        if ring_net == "VGM":
+        _ring(layout, top, box, (xi1, yi1, xi2, yi2), ring_cont, ring_gaps, ring_psd, ring_kind)
+        if ring_net == gate_list[0]:
             box("Via1", -1645, yi1 - 395, -1455, yi1 - 205)
     info["ring_outer"] = (xi1 - RING_W, yi1 - RING_W, xi2 + RING_W, yi2 + RING_W)
+    if pmos:
+        box("NWell", *(value + grow for value, grow in zip(info["ring_outer"], (-500, -500, 500, 500))))
     outer = [value / 1000 for value in info["ring_outer"]] if ring_outer else None
     intent = intent_file.unit_array(cell, 0.005, {group: counts.get(group, 0) for group in groups},
-                                    "VGM", "VSS", ["VGM"] + groups + ["VSS"],
-                                    [intent_file.ring("VSS", "ptap", outer)])
+                                    None if gate_nets else "VGM", supply,
+                                    gate_list + groups + ([source_net] if source_net else []) + [supply],
+                                    [intent_file.ring(supply, intent_kind, outer)],
+                                    gate_nets=gate_of if gate_nets else None, source_net=source_net)
     return layout, intent, info
 
 
-def _ring(layout, top, box, inner, with_cont, gaps, psd):
+def _ring(layout, top, box, inner, with_cont, gaps, psd, kind="ptap"):
     xi1, yi1, xi2, yi2 = inner
     xo1, yo1, xo2, yo2 = xi1 - RING_W, yi1 - RING_W, xi2 + RING_W, yi2 + RING_W
     sides = {
@@ -215,8 +260,9 @@ def _ring(layout, top, box, inner, with_cont, gaps, psd):
         top.shapes(layout.layer(*LAYERS[layer])).insert(region)
         return cut(*gaps[key]) if key in gaps else None
 
-    tie_gap = draw("Activ", 0, "ptap")
-    draw("pSD", psd, "ptap")
+    tie_gap = draw("Activ", 0, kind)
+    if kind == "ptap":
+        draw("pSD", psd, kind)
     draw("Metal1", 0, "Metal1")
     if not with_cont:
         return
