@@ -35,11 +35,13 @@ def tie_strip(canvas, x1, y1, x2, y2, kind="ptap"):
             canvas.contact(pdk.snap((x1 + x2) / 2), pdk.snap(y1 + along))
 
 
-def guard_ring(canvas, x1, y1, x2, y2, supply="VSS", kind="ptap", width=TIE_W, well="cover"):
+def guard_ring(canvas, x1, y1, x2, y2, supply="VSS", kind="ptap", width=TIE_W, well="cover",
+               label=True):
     """A closed tie ring whose inner edge is the box (x1, y1)-(x2, y2), its Metal1
-    labelled `supply`; returns its outer box. An ntap ring also gets NWell, NW_ENC
-    beyond its outer edge: over the ring and all it encloses (well="cover"), or a band
-    NW_ENC past both ring edges (well="band"), so that wells of other nets can sit inside."""
+    labelled `supply` with a pin unless label is false; returns its outer box. An ntap
+    ring also gets NWell, NW_ENC beyond its outer edge: over the ring and all it encloses
+    (well="cover"), or a band NW_ENC past both ring edges (well="band"), so that wells of
+    other nets can sit inside."""
     if well not in WELLS:
         raise ValueError(f"unknown ring well {well!r}: loris draws {', '.join(WELLS)}")
     w = width
@@ -48,8 +50,10 @@ def guard_ring(canvas, x1, y1, x2, y2, supply="VSS", kind="ptap", width=TIE_W, w
     tie_strip(canvas, X1, y2, X2, Y2, kind)            # top
     tie_strip(canvas, X1, y1, x1, y2, kind)            # left
     tie_strip(canvas, x2, y1, X2, y2, kind)            # right
-    label_x, label_y = pdk.snap((X1 + X2) / 2), pdk.snap((Y2 + y2) / 2)
-    canvas.label("Metal1", supply, label_x, label_y, pin_box=(label_x - 0.5, y2, label_x + 0.5, Y2))
+    if label:
+        label_x, label_y = pdk.snap((X1 + X2) / 2), pdk.snap((Y2 + y2) / 2)
+        canvas.label("Metal1", supply, label_x, label_y,
+                     pin_box=(label_x - 0.5, y2, label_x + 0.5, Y2))
     if kind == "ntap":
         e = NW_ENC
         if well == "cover":

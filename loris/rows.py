@@ -1,10 +1,10 @@
-"""Blocks of unit rows, each over its own Metal2 channel, inside one p+ guard ring."""
+"""Blocks of unit rows, each over its own Metal2 channel, inside one guard ring."""
 
 import klayout.db as db
 
 from . import devices, geom, pdk, rings, router
 from .array import TRUNK_PITCH
-from .mirrors import RING_SPACE, SPINE_SPACE, STUB_W, TRACK_PITCH, VIA_END, Row
+from .mirrors import RING_SPACE, SPINE_SPACE, STUB_W, TIE, TRACK_PITCH, VIA_END, Row
 
 TRACK_FIRST = 1.0    # unit Activ to the first track, below the gate contacts
 SPINE_CLEAR = 0.30   # last track's via pad to the next row's spine
@@ -53,21 +53,48 @@ def pack(chunks, capacity):
     return rows
 
 
+class BandRow(Row):
+    """A Row that takes untied gaps when told to, even where every source is on the tie
+    net, so that it keeps the slot pitch of the untied rows in its band."""
+
+    def __init__(self, *args, untied=False):
+        self.untied = untied
+        super().__init__(*args)
+
+    @property
+    def tied(self):
+        return self._tied and not self.untied
+
+    @tied.setter
+    def tied(self, value):
+        self._tied = value
+
+
 class Block:
     """Rows of units stacked downwards, each facing its own channel below. A row is a
     dict with its units (dummies flagged), w, l and band; rows of one band get one
-    channel height, so that they sit at one pitch. Every net leaves its channels on a
-    Metal3 trunk beside the ring, on the side nearer its stubs, and the trunks end
-    above the ring with the net's label; ports also get a pin."""
+    channel height and one slot pitch, so that they sit on one grid. Every net leaves
+    its channels on a Metal3 trunk beside the ring, on the side nearer its stubs, and
+    the trunks end above the ring with the net's label; ports also get a pin. NMOS rows
+    sit in a p+ ring with p+ ties, PMOS rows in an n+ ring with n+ ties under one NWell
+    on the supply."""
 
     def __init__(self, name, device, rows, supply, ports):
+        if device not in TIE:
+            raise ValueError(f"unknown device {device!r}: loris draws blocks of "
+                             f"{', '.join(TIE)}")
         self.name, self.device, self.supply = name, device, supply
+        self.tie_kind = TIE[device]
         self.ports = [port for port in ports if port != supply]
         self.specs = rows
+        self.bands = [spec.get("band", r) for r, spec in enumerate(rows)]
+        untied = {band for band, spec in zip(self.bands, rows)
+                  if any(unit["s"] != supply for unit in spec["units"] if not unit.get("dummy"))}
         self.rows = []
-        for spec in rows:
+        for band, spec in zip(self.bands, rows):
             slots = [None if unit.get("dummy") else unit for unit in spec["units"]]
-            row = Row(slots, device, spec["w"], spec["l"], supply, "down", False, "ptap")
+            row = BandRow(slots, device, spec["w"], spec["l"], supply, "down", False,
+                          self.tie_kind, untied=band in untied)
             self.rows.append(row)
         for row in self.rows:
             row.place(-row.width / 2, 0.0)
@@ -102,7 +129,6 @@ class Block:
             exits = [(self.trunk_x[net], net) for net in {net for _, net in pins}]
             segments, count = router.left_edge(pins + exits, min_gap=1.0)
             self.channels.append((segments, count))
-        self.bands = [spec.get("band", r) for r, spec in enumerate(self.specs)]
         self.tracks = {}
         for band, (_, count) in zip(self.bands, self.channels):
             self.tracks[band] = max(self.tracks.get(band, 1), count)
@@ -124,7 +150,8 @@ class Block:
     def track_y(self, r, track):
         return pdk.snap(self.rows[r].y0 - TRACK_FIRST - track * TRACK_PITCH)
 
-    def draw(self, layout=None):
+    def draw(self, layout=None, labels=True):
+        """The block in a new top cell; with labels false, no text and no pin shapes."""
         layout = layout or db.Layout()
         layout.dbu = pdk.DBU
         top = layout.create_cell(self.name)
@@ -138,18 +165,19 @@ class Block:
 
         # spines between rows, their ends on the ring
         for y_top in self.spines:
-            rings.tie_strip(canvas, self.x1, y_top - rings.TIE_W, self.x2, y_top)
+            rings.tie_strip(canvas, self.x1, y_top - rings.TIE_W, self.x2, y_top, self.tie_kind)
 
         self.trunk_bottom = {}
         for r, row in enumerate(self.rows):
             self._channel(canvas, r, row)
 
-        ring = rings.guard_ring(canvas, self.x1, self.y1, self.x2, self.y2, supply=self.supply)
+        ring = rings.guard_ring(canvas, self.x1, self.y1, self.x2, self.y2, supply=self.supply,
+                                kind=self.tie_kind, well="cover", label=labels)
         self.outer = tuple(pdk.snap(v) for v in ring)
         X1, Y1, X2, Y2 = self.outer
         margin = 0.4
         canvas.box("ThickGateOx", X1 - margin, Y1 - margin, X2 + margin, Y2 + margin)
-        self._trunks(canvas, Y2)
+        self._trunks(canvas, Y2, labels)
         return layout, top
 
     def _channel(self, canvas, r, row):
@@ -168,12 +196,14 @@ class Block:
             bottom = self.trunk_bottom.get(segment.net, y_track)
             self.trunk_bottom[segment.net] = min(bottom, y_track)
 
-    def _trunks(self, canvas, Y2):
+    def _trunks(self, canvas, Y2, labels=True):
         half = STUB_W / 2
         y_top = pdk.snap(Y2 + PIN_RISE)
         for net in self.nets:
             x = self.trunk_x[net]
             canvas.box("Metal3", x - half, self.trunk_bottom[net] - half, x + half, y_top)
+            if not labels:
+                continue
             pin = (x - half, y_top - 0.5, x + half, y_top) if net in self.ports else None
             canvas.label("Metal3", net, x, y_top - 0.25, pin_box=pin)
 

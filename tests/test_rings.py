@@ -42,3 +42,13 @@ def test_unknown_kind_refused():
     canvas = geom.Canvas(layout, layout.create_cell("x"))
     with pytest.raises(ValueError, match="unknown tie kind 'nokind'"):
         rings.guard_ring(canvas, 0, 0, 5, 5, kind="nokind")
+
+
+def test_ring_without_label():
+    layout = db.Layout()
+    layout.dbu = pdk.DBU
+    top = layout.create_cell("ring_bare")
+    rings.guard_ring(geom.Canvas(layout, top), 0, 0, 10, 6, supply="VDD", kind="ntap", label=False)
+    assert region(layout, top, "Metal1").count() == 1
+    assert layout.find_layer(*pdk.LAYERS["Metal1.text"]) is None
+    assert layout.find_layer(*pdk.LAYERS["Metal1.pin"]) is None

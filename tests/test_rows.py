@@ -6,7 +6,7 @@ from fractions import Fraction
 import klayout.db as db
 import pytest
 
-from loris import patterns, pdk, rows
+from loris import patterns, pdk, rings, rows
 from loris.checks.extract import Extraction, read_layout
 
 
@@ -105,3 +105,44 @@ def test_point_symmetric_pattern_even_grid():
         patterns.point_symmetric_pattern(3, 5, [("a", 7, "spread")])
     with pytest.raises(ValueError, match="need 7 pairs; the pattern has 8"):
         patterns.point_symmetric_pattern(4, 4, [("a", 7, "spread")])
+
+
+def pmos_block():
+    units = [unit(f"A_{i}", "D", "G", "S" if i % 2 else "T") for i in range(4)]
+    ends = [rows.dummy(f"X{i}", "VDD", 2.0, 0.5) for i in range(8)]
+    specs = [{"units": ends[:1] + units + ends[1:2], "w": 2.0, "l": 0.5, "band": "one"},
+             {"units": ends[2:], "w": 2.0, "l": 0.5, "band": "one"}]
+    return rows.Block("small_pmos", "sg13_hv_pmos", specs, "VDD", ["D", "G", "S", "T", "VDD"])
+
+
+def test_pmos_block_ties_well_and_band_pitch():
+    block = pmos_block()
+    assert block.tie_kind == "ntap"
+    assert [row.tied for row in block.rows] == [False, False]
+    assert block.rows[0].pitch == block.rows[1].pitch
+    assert block.rows[0].left == block.rows[1].left
+    layout, top = block.draw()
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*pdk.LAYERS[name]))).merged()
+
+    activ, implant, well = region("Activ"), region("pSD"), region("NWell")
+    ties = activ - implant
+    assert not ties.is_empty()
+    assert (activ - well).is_empty()
+    for name in ("pSD", "Substrate"):
+        assert top.shapes(layout.layer(*pdk.LAYERS[name])).is_empty(), name
+    X1, Y1, X2, Y2 = block.outer
+    e = rings.NW_ENC
+    assert well.bbox() == db.DBox(X1 - e, Y1 - e, X2 + e, Y2 + e).to_itype(pdk.DBU)
+    oxide = db.DBox(X1 - 0.4, Y1 - 0.4, X2 + 0.4, Y2 + 0.4).to_itype(pdk.DBU)
+    assert region("ThickGateOx").bbox() == oxide
+
+
+def test_block_without_labels_draws_no_text_or_pin():
+    for block in (small_block(True), pmos_block()):
+        layout, top = block.draw(labels=False)
+        for index in layout.layer_indexes():
+            assert not list(top.shapes(index).each(db.Shapes.STexts)), layout.get_info(index)
+            if layout.get_info(index).datatype == 2:
+                assert top.shapes(index).is_empty(), layout.get_info(index)
