@@ -1,7 +1,7 @@
 # loris: build the decoder's views into build/, check them, test, sign off.
-CELLS := master_array mirror_cascode mirror_wilson master_switches ladder
-# loris.checks holds the unit arrays' invariants, so only arrays are checked
-ARRAYS := master_array
+CELLS := master_array mirror_cascode mirror_wilson master_switches ladder diffpair opamp
+# loris.checks holds the unit arrays' invariants (the pair is one), so only these are checked
+ARRAYS := master_array diffpair
 GDS := $(CELLS:%=build/gds/%.gds)
 SRC := $(wildcard loris/*.py)
 

@@ -257,3 +257,31 @@ Found in this project's runs
      - code0_error and code31_error come from a four-code bench of the same circuit
        (``benches/slave_ends.sp``); only ``ladder_rung_open`` reruns the full sweep.
      - ``.ci/run`` on a clean clone on two cores (``doc/design.md``, times).
+   * - P8
+     - The op-amp first sized for gain alone (10/2 um pair, 8 fingers a half, a tail of 2 I_REF)
+       crosses the loop's unity gain at 1.2 to 1.9 MHz, past X's pole (R_R with the op-amp's
+       input capacitance, about 1 MHz), and leaves 21 to 38 degrees of phase margin with an ideal
+       mirror.
+     - high
+     - The op-amp's gm cut to a tail of I_REF / 4 and a 5/5 um pair of 4 fingers a half, so that
+       VGM's 20 pF stays the dominant pole and the loop crosses at 198 to 396 kHz (68.7 degrees
+       or more with the ideal mirror); the hand model carries X's pole and the op-amp's mirror pole.
+     - ``tools/sizing/opamp_study.py`` (the loop stand-in ``tools/sizing/opamp_loop.sp``);
+       ``python3 -m loris.model loop``; rows ``opamp_gain`` and ``opamp_phase_margin``. Open: the
+       loop with its real mirror arrives with the reference loop (``unbuilt:cell:reference_loop``).
+   * - P9
+     - ngspice takes ``m={param}`` on an instance of the kit's MOS subcircuit without a warning and
+       gives a wrong small-signal result: a probe's AC loop gain read 110 dB where the DC transfer
+       gave 60 dB; with ``m=4`` written out the two agreed.
+     - medium
+     - Netlists and decks write ``m=1`` and repeat instances, as the project's rule already asks
+       of its own subcircuits.
+     - ``tests/test_opamp.py`` (every instance has ``m=1``); ``tools/sizing/opamp_study.py``
+       writes each finger as its own instance.
+   * - P10
+     - With its bias taken from I_REF, the op-amp and the loop have a second operating point with
+       no current; the loop stand-in settled there at ss_resbcs_3v0_m40 (X at 0 V).
+     - high
+     - None in the op-amp: IBIAS stays a pin and the benches feed it. The start-up circuit that
+       leaves no zero-current state belongs to the loop cell.
+     - Open: the ``startup`` row arrives with the reference loop (``unbuilt:cell:reference_loop``).

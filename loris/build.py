@@ -4,10 +4,10 @@ import importlib.util
 import os
 import sys
 
-from . import array, ladder, mirrors, switches
+from . import array, diffpair, ladder, mirrors, opamp, switches
 
 GENERATORS = {"array": array.build, "mirrors": mirrors.build, "switches": switches.build,
-              "ladder": ladder.build}
+              "ladder": ladder.build, "diffpair": diffpair.build, "opamp": opamp.build}
 
 
 def load_cell(name, root="."):

@@ -4,7 +4,7 @@ import argparse
 import sys
 from decimal import Decimal, localcontext
 
-from . import budget, drift, headroom, kaneko, ladder, measure, mirror, supply
+from . import budget, drift, headroom, kaneko, ladder, loop, measure, mirror, supply
 
 REPORTS = {
     "mirror": (mirror, "the 4:1 mirrors by hand at the locked corners"),
@@ -13,6 +13,7 @@ REPORTS = {
     "drift": (drift, "full-scale drift of R_R with V_REF ideal"),
     "supply": (supply, "current out of VSS at full scale"),
     "headroom": (headroom, "the output stack's margins at the locked corners"),
+    "loop": (loop, "the reference loop's gain and poles, and the op-amp's offset"),
 }
 
 

@@ -70,18 +70,9 @@ def _field(text, kind, where):
 
 def load_table(path=TABLE):
     """{(device, process, temp): Device} from the generated table."""
-    lines = files.read_text(path, TableError).splitlines()
-    if not lines or not lines[0].startswith("#") or GENERATOR not in lines[0]:
-        raise TableError(f"{path}: the first line must name its generator, {GENERATOR}")
-    rows = [line for line in lines[1:] if line.strip() and not line.startswith("#")]
-    if not rows or tuple(rows[0].split(",")) != COLUMNS:
-        raise TableError(f"{path}: the header must be {','.join(COLUMNS)}")
     devices = {}
-    for number, line in enumerate(rows[1:], start=3):
-        where = f"{path} row {number}"
-        cells = line.split(",")
-        if len(cells) != len(COLUMNS):
-            raise TableError(f"{where}: {len(cells)} fields, expected {len(COLUMNS)}")
+    for where, cells in files.table_rows(path, GENERATOR, COLUMNS, TableError):
+        line = ",".join(cells)
         row = dict(zip(COLUMNS, cells))
         device = Device(row["device"], _field(row["w_um"], float, where), _field(row["l_um"], float, where),
                         _field(row["ng"], int, where), row["process"], _field(row["temp_c"], float, where),

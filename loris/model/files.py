@@ -23,3 +23,22 @@ def number(text, where, error, kind=float):
     if kind is float and not math.isfinite(value):
         raise error(f"{where}: {text!r} is not finite")
     return value
+
+
+def table_rows(path, generator, columns, error):
+    """(where, fields) of each data row of a generated CSV table whose first line names its
+    generator and whose header is `columns`; comment and blank lines are passed over."""
+    lines = read_text(path, error).splitlines()
+    if not lines or not lines[0].startswith("#") or generator not in lines[0]:
+        raise error(f"{path}: the first line must name its generator, {generator}")
+    rows = [line for line in lines[1:] if line.strip() and not line.startswith("#")]
+    if not rows or tuple(rows[0].split(",")) != tuple(columns):
+        raise error(f"{path}: the header must be {','.join(columns)}")
+    made = []
+    for number, line in enumerate(rows[1:], start=3):
+        where = f"{path} row {number}"
+        fields = line.split(",")
+        if len(fields) != len(columns):
+            raise error(f"{where}: {len(fields)} fields, expected {len(columns)}")
+        made.append((where, fields))
+    return made

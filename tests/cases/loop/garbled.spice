@@ -1,0 +1,2 @@
+* a capacitor whose value is no number
+Cw0 VGM VSS lots

@@ -2,8 +2,8 @@
 
 loris is a Python library on klayout.db that draws matched SG13G2 3.3 V analog structures
 (unit current-source arrays, cascode and Wilson mirrors, M-2M ladders with three-way leg
-switches, switch arrays and guard rings now; interdigitated differential pairs, rppd resistor
-arrays, the full channel router and hv logic gates as they are built) from a small description, and writes for each cell its GDS, a SPICE
+switches, switch arrays, interdigitated differential pairs, a five-transistor op-amp and guard
+rings now; rppd resistor arrays, the full channel router and hv logic gates as they are built) from a small description, and writes for each cell its GDS, a SPICE
 netlist written from the description (never read back from the layout) and, for blocks, a
 LEF. Its proof is a transistor-level CMOS port of a 1985 A-law (A-128) PCM decoder on the
 IHP SG13G2 kit. What is built and what is still open is listed in `signoff/pending`.
@@ -14,12 +14,12 @@ IHP SG13G2 kit. What is built and what is still open is listed in `signoff/pendi
     make test     # the tests, then the sign-off
 
 `make test` runs, in this order: pytest on tests/, `make check` (loris's own layout invariants
-on the built unit arrays), `make lvs-klayout` (the kit's KLayout LVS deck on each cell against
+on the built unit arrays and the differential pair), `make lvs-klayout` (the kit's KLayout LVS deck on each cell against
 its loris netlist) and `signoff run signoff/decoder.toml`. Where the running `python3` lacks
 the `klayout` module or pytest, `make` first makes a venv of its own in .venv (with the
 system's site packages, so an installed klayout is used) and runs every target with it. The
 hand model prints its figures with `python3 -m loris.model COMMAND` (table, static, mirror,
-ladder, budget, drift, supply, headroom).
+ladder, budget, drift, supply, headroom, loop).
 
 ## Tools the project needs
 
@@ -34,7 +34,7 @@ ladder, budget, drift, supply, headroom).
 
 ## Layout
 
-    loris/            the library (pdk, devices, geom, patterns, array, mirrors, rows, ladder, switches, rings, router, lvs, build, checks/, model/)
+    loris/            the library (pdk, devices, geom, patterns, array, mirrors, rows, ladder, switches, diffpair, opamp, rings, router, lvs, build, checks/, model/)
     cells/            one description per cell
     benches/          ngspice decks (and the generator of the slave benches' control tables)
     signoff/          decoder.toml, the locked decoder.limits.toml, pending

@@ -4,8 +4,9 @@ The decoder turns an 8-bit A-law code into a differential output current. A mast
 of unit current sources, switched in seven binary groups, sets the segment. A slave M-2M
 ladder divides the segment's current into 16 steps, and sign switches steer the result to
 IOUTP or IOUTN. Beside the decoder, a reference loop sets the unit current from V_REF over
-R_R through a replica of four units and a 4:1 mirror. Each built cell is described below
-with its sizing, its drawing and the runs behind its figures, followed by the hand model.
+R_R through a replica of four units and a 4:1 mirror. The reference loop's op-amp drives VGM.
+Each built cell is described below with its sizing, its drawing and the runs behind its
+figures, followed by the hand model.
 The limits of the project's own rows are given in signoff/decoder.toml.
 
 ## master_array: the master segment DAC's unit array
@@ -356,8 +357,10 @@ VDD around PMOS. Contacts along a tie are 0.5 um apart or closer.
 
 `make check` runs `python3 -m loris.checks` on each built unit array with the intent the
 generator wrote beside it (`loris/intent.py`: cell, grid, groups, gate and dummy nets,
-listed nets, rings with their drawn outer box). The layout is read flat from the top
-cell. Net labels are the top cell's texts on the Metal1 to Metal3 text layers. Nets are
+listed nets, rings with their drawn outer box). A differential pair's intent also names each
+half's gate net (gate_nets) and the tail (source_net), which a unit's other diffusion must
+reach in place of the dummy net. The layout is read flat from the top cell. Inside NWell,
+p+ Activ is a PMOS unit's diffusion and n+ Activ a well tie; outside, the reverse. Net labels are the top cell's texts on the Metal1 to Metal3 text layers. Nets are
 formed by klayout.db's LayoutToNetlist through Cont and the vias, with no device
 extraction, and the substrate does not conduct, so two ties join only through drawn
 metal. A unit's diffusions are the pieces of Activ that share an edge with its gate.
@@ -368,7 +371,7 @@ status 2.
 |---|---|
 | centroid | every group's centroid (the mean of its gate centres) lies within one grid step of the centre of all unit gates, in x and in y |
 | neighbours | every active unit has a unit of the same gate size at the array pitch on all four sides |
-| ring | each ring's tie and its Metal1 are each one piece around every unit gate, on the one net labelled with the ring's supply, with the drawn outer box |
+| ring | each ring's tie (p+ for ptap, n+ in NWell for ntap) and its Metal1 are each one piece around every unit gate, on the one net labelled with the ring's supply, with the drawn outer box |
 | connected | every listed net is one labelled piece, no piece carries two names, and every unit's gate and diffusions reach their nets |
 | gates | no Cont, metal or via shape overlaps a unit gate |
 
@@ -680,3 +683,208 @@ extracted cells took 70 s on average and 79 s at most in that run. ladder_rung_o
 longest fault: it extracts the ladder again and runs slave_path at the
 seven corners one after another. The ladder's extraction is the largest single step, and a
 denser ladder layout would shorten it as well.
+
+## opamp and diffpair: the reference loop's op-amp
+
+### Circuit
+
+The reference loop compares V_REF with X, the top of R_R, and drives VGM, the gate line of
+the master array and its replica R. The op-amp is a five-transistor OTA: a PMOS input pair on
+a PMOS tail, over an NMOS mirror load, with the output on VGM. The pair is PMOS because the
+input sits at V_REF = 1.2 V (the level of the thesis's bandgap, chapter VI). An NMOS pair there
+would leave its tail about 0.2 V at ss, -40 C. The tail is one 10/5 um unit mirrored from four
+bias units, so it carries a quarter of the current drawn from IBIAS. With IBIAS at I_REF, the
+op-amp draws 1.25 I_REF (4.0 uA at tt). The load is two master-unit-sized devices (5/10 um) a
+side, on a cross-quad.
+
+| pin | net | |
+|---|---|---|
+| INP | non-inverting input | V_REF |
+| INN | inverting input | X, the top of R_R |
+| OUT | output | VGM |
+| IBIAS | bias current, drawn out of the pin | I_REF from the loop |
+| VDD, VSS | supplies | |
+
+TAIL and DA (the mirror's diode node) are labelled inside the cell for the bench.
+
+| devices | W/L um | units | current at tt |
+|---|---|---|---|
+| input pair, sg13_hv_pmos | 5/5 | 4 a half, ABBA over BAAB, a ring of dummies | 0.40 uA a half |
+| tail, sg13_hv_pmos | 10/5 | 1 | 0.80 uA |
+| bias diode, sg13_hv_pmos | 10/5 | 4, B B T B B with the tail | 3.2 uA |
+| mirror load, sg13_hv_nmos | 5/10 | 2 a side, AB over BA | 0.20 uA each |
+
+The op-amp's gm is kept low on purpose. The loop around it has gain beta = gm(R) R_R / 4 =
+gm/Id(unit) V_REF, 4.8 to 7.2 over the corners, so the loop crosses unity at beta times the
+op-amp's unity-gain frequency. The second pole is X: R_R (335 to 417 kOhm) with the op-amp's
+input capacitance and R_R's own, near 1.6 to 2.0 MHz. The first sizing tried (10/2 um pair,
+8 fingers a half, a tail of 2 I_REF) crossed at 1.2 to 1.9 MHz and left 21 to 38 degrees in
+the loop with an ideal mirror. The op-amp's gain comes from gm/Id over the output's
+conductance, so a smaller tail costs little gain.
+
+### Study
+
+`python3 tools/sizing/opamp_study.py` (schematic netlists, the seven locked corners) runs
+benches/opamp.sp and a loop stand-in, tools/sizing/opamp_loop.sp, for each candidate. The stand-in
+is the reference loop with an ideal 4:1 mirror (a current-controlled source behind a 1 GOhm,
+1 F low-pass, so that it carries the replica's current at DC and nothing at AC), broken for
+AC at the mirror by a test current into X. Its bias is a fixed 3.2 uA, since a bias taken from
+I_REF gives the loop a second operating point with no current, which the stand-in found at
+ss_resbcs_3v0_m40. Least figures over the seven corners:
+
+| candidate (pair W/L, fingers a half; tail : bias units) | least gain dB | op-amp UGF kHz | loop UGF kHz | least loop phase margin deg |
+|---|---|---|---|---|
+| 10/2, 8; 2 : 1 | 58.05 | 320 to 571 | 1,223 to 1,874 | 21.3 |
+| 10/2, 8; 1 : 2 | 58.93 | 103 to 202 | 515 to 972 | 41.8 |
+| 5/5, 4; 1 : 2 | 56.63 | 61 to 103 | 316 to 596 | 61.0 |
+| 5/5, 4; 1 : 3 | 57.48 | 46 to 80 | 242 to 473 | 65.7 |
+| 5/5, 4; 1 : 4 (chosen) | 57.99 | 38 to 66 | 198 to 396 | 68.7 |
+| 2.5/10, 4; 1 : 2 | 52.15 | 36 to 58 | 188 to 354 | 70.7 |
+| 5/10, 2; 1 : 3 | 53.03 | 28 to 46 | 148 to 282 | 73.6 |
+
+The chosen size keeps 5.6 dB over the gain the loop needs and the offset's hand figure near
+1.1 mV. The 4:1 cascode mirror's own poles, left out of the stand-in, will take some of the
+loop's margin; the loop cell's bench measures it. The load runs at a sixteenth of the master
+unit's current, which puts DA 0.2 to 0.5 V below VGM; the output's conductance turns that into
+0.3 to 0.5 mV of systematic offset. That offset is fixed and moves I_REF by under 0.05 %.
+
+### Hand model of the loop
+
+`python3 -m loris.model loop` (loris/model/loop.py) takes the devices' operating points at
+each corner from loris/model/data/opamp_op.csv, written by tools/sizing/opamp_op_table.py from
+ngspice runs of the op-amp's netlist (and a master unit at I_REF), and VGM's wiring capacitance
+from signoff's extraction of master_array (vgm_wire.csv, 1,422 fF). It gives the op-amp's gain
+as gm of one half over gds of the output's half and its loads, its unity-gain frequency with
+131 master-unit gates and the wiring on VGM (20.2 to 21.9 pF), the loop gain, I_REF's
+finite-gain error, the gain that keeps that error at 0.05 % (1999 / beta), X's pole with half
+the inverting half's gate-source capacitance and 4/pi^2 of R_R's capacitance (the kit's rppd
+area and perimeter terms, 192 fF), and the op-amp's mirror pole with its zero.
+
+| corner | gain dB (model) | gain dB (bench) | needed dB | UGF kHz (model) | UGF kHz (bench) | beta | I_REF error % | loop UGF kHz | X pole kHz | loop margin deg (model) | loop margin deg (stand-in) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 60.05 | 60.06 | 50.07 | 49.6 | 48.1 | 6.27 | 0.016 | 311 | 1,785 | 75.5 | 72.9 |
+| ss_resbcs_3v0_m40 | 59.76 | 59.76 | 49.70 | 63.2 | 62.2 | 6.55 | 0.016 | 414 | 1,977 | 72.9 | 71.0 |
+| ss_resbcs_3v0_125 | 59.72 | 59.72 | 52.40 | 43.9 | 42.9 | 4.80 | 0.022 | 211 | 2,015 | 80.6 | 79.3 |
+| ff_resbcs_3v6_m40 | 59.77 | 59.77 | 49.21 | 61.3 | 59.4 | 6.93 | 0.015 | 424 | 1,944 | 72.2 | 70.3 |
+| ff_reswcs_3v6_125 | 60.47 | 60.47 | 51.11 | 37.3 | 35.4 | 5.56 | 0.017 | 208 | 1,629 | 78.9 | 76.0 |
+| sf_resbcs_3v0_125 | 59.83 | 59.83 | 52.28 | 44.5 | 43.3 | 4.86 | 0.021 | 216 | 1,978 | 80.3 | 78.9 |
+| fs_3v6_m40 | 59.86 | 59.86 | 48.93 | 56.2 | 54.5 | 7.15 | 0.014 | 402 | 1,776 | 71.7 | 68.7 |
+
+The bench columns are benches/opamp.sp on the extracted cells in the sign-off run below, at
+the nominal output (0.957 V). The gains agree because the operating points are those of the
+same circuit; the comparison holds the model's form and counts (a half's fingers, the two loads
+on the output), which a factor of 2 would break. The model's unity-gain frequency is 2 to 5 %
+above the bench's, which also sees the op-amp's own output capacitance and VGM's wiring
+resistance. The stand-in column is the schematic loop of the study; the model's phase margin
+is 1.3 to 3 degrees above it. The gain needed is largest at ss_resbcs_3v0_125 (52.40 dB), and
+row opamp_gain takes 52.5 dB. tests/test_model_loop.py holds the model to the bench at tt
+(gain within 1 dB, UGF within 25 %).
+
+### Benches and rows
+
+`benches/opamp.sp` puts the extracted op-amp in unity feedback through a 0.243 V level shift
+(V_REF less VGM at tt), so that its output sits on VGM's tt value while both inputs sit at
+V_REF, and loads it with the extracted master_array, every drain held at 0.6 V. IBIAS is fed
+with the corner's I_REF, V_REF over R_R as the loop draws it (benches/rref.inc). A voltage
+source between the level shift and INN breaks the loop for AC; the inverting input is a gate,
+so T = -v(FB)/v(INN) is the loop gain. The gain is read at 0.1 Hz with the output at 0.70,
+0.80 to 1.20 V, a window that holds VGM at every corner (0.84 to 1.05 V by the unit's fit)
+with margin, and the row takes the least. The offset is read at VDD = 3.0 and 3.6 V. A loop
+that never crosses unity (the inputs swapped, the output at a rail) prints a phase margin of
+0. `benches/opamp_mc.sp` reads the offset of the op-amp alone in unity feedback, for the
+Monte Carlo row; the array's gates draw no DC current.
+
+| row | figure | limit | reason |
+|---|---|---|---|
+| opamp_gain | least gain over the output window | at least 52.5 dB | I_REF's finite-gain error under 0.05 % at every corner (hand model) |
+| opamp_phase_margin | unity-feedback phase margin | at least 60 deg | |
+| opamp_psrr | offset change from 3.0 V to 3.6 V | at most 0.72 mV | 0.06 % of I_REF, a fifth of row 4's 0.3 % |
+| opamp_offset_sigma | sigma of the offset, 40 samples at tt | at most 2 mV | three sigma of I_REF within 0.5 % |
+
+### Figures per corner (run: `signoff run signoff/decoder.toml`, 2026-12-23, this machine, extracted cells)
+
+| corner | I_REF uA | least gain dB | gain at 0.957 V dB | UGF kHz | phase margin deg | offset mV | supply shift uV | TAIL V | DA V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.200 | 58.43 | 60.06 | 48.1 | 89.6 | -0.409 | 1.7 | 2.307 | 0.630 |
+| ss_resbcs_3v0_m40 | 3.592 | 57.99 | 59.76 | 62.2 | 89.5 | -0.276 | 0.9 | 2.320 | 0.740 |
+| ss_resbcs_3v0_125 | 3.579 | 58.27 | 59.72 | 42.9 | 89.6 | -0.430 | 45.1 | 2.198 | 0.588 |
+| ff_resbcs_3v6_m40 | 3.592 | 58.00 | 59.77 | 59.4 | 89.5 | -0.397 | 2.0 | 2.381 | 0.643 |
+| ff_reswcs_3v6_125 | 2.879 | 59.06 | 60.47 | 35.4 | 89.6 | -0.542 | 7.5 | 2.254 | 0.476 |
+| sf_resbcs_3v0_125 | 3.579 | 58.42 | 59.83 | 43.3 | 89.6 | -0.454 | 43.8 | 2.133 | 0.565 |
+| fs_3v6_m40 | 3.188 | 58.09 | 59.86 | 54.5 | 89.5 | -0.375 | 1.3 | 2.452 | 0.661 |
+
+The tail keeps at least 0.87 V across it (sf_resbcs_3v0_125, VDD = 3.0 V). The supply shift is
+largest at 125 C, 45 uV against the 720 uV limit.
+
+### Monte Carlo
+
+opamp_offset_sigma over 40 fixed-seed samples at tt on the extracted op-amp, in the same run:
+sigma 1.268 mV, mean -0.345 mV, from -2.87 to +2.40 mV. The Pelgrom hand figure
+(loris.model.loop.offset_sigma: each half's and each load side's current error from
+loris/model/mismatch.py's kit coefficients and the tt gm/Id of the op table, referred to the
+input through the pair's gm/Id of 16.2 /V) is 1.091 mV; the samples' sigma is 16 % above it,
+within the 30 % asked. The same 40 samples on the schematic netlist (`signoff sim
+signoff/decoder.toml opamp_mc --schematic --samples 40`) gave 1.079 mV. With 40 samples the
+sigma itself has a spread of about 11 %.
+
+### Drawing
+
+diffpair (loris/diffpair.py) draws a pair from a description: device, W, L, fingers a half, a
+pattern of A and B rows, dummies at each row end and dummy rows above and below, and the six
+nets. A pattern whose A or B centroid, in slots, is not exactly the pattern's centre is refused.
+The pair is a block of rows (loris/rows.py) with every row in one band, so that rows share one
+pitch and the dummy rows line up with the pair's columns; a PMOS block sits in an n+ ring with
+n+ ties in every gap and one NWell on VDD. The cell `diffpair` is the op-amp's pair on its own,
+49.55 x 41.18 um (2,075 um2), and `make check` runs loris's five checks on it: the checks now
+read PMOS units inside NWell, n+ rings, a gate net for each half (intent key gate_nets) and the
+tail as the halves' other diffusion (source_net). tests/test_diffpair.py moves one A unit by
+one slot and the centroid check fails.
+
+opamp (loris/opamp.py) takes the pair's rows from diffpair, adds the tail row below them in the
+same PMOS block, and draws the load in an NMOS block of its own. The two blocks sit side by
+side, 3 um apart, with their ring tops level. DA and OUT, the nets in both blocks, rise on their
+Metal3 trunks to Metal2 tracks above the blocks. The cell carries one label a net, the supplies
+on their rings. It is 111.3 x 57.9 um (6,445 um2), of which the PMOS block takes 55.7 x 54.9 um
+and the NMOS block 52.5 x 36.4 um; the rest is the gap under the shorter NMOS block. Only the
+pair is checked by loris.checks; the op-amp as a whole has no intent that the checks read.
+
+### Faults
+
+opamp_inputs_swapped (tests/faults/opamp_inputs_swapped.patch) puts INP on the half that
+drives OUT. The netlist and the layout both follow, so LVS matches, and the unity-feedback
+bench holds positive feedback: the output sits at a rail and the gain row fails.
+
+### Crossings
+
+`python3 tools/sizing/opamp_crossings.py` ran benches/opamp.sp once on the extracted netlists of
+the sign-off run at six corners outside the lock, all at VDD = 3.0 V: ss at -40 C and ff at
+125 C, each with the three resistor corners that set the bias current (3 s on six cores).
+Every row holds.
+
+| crossing | gain_db dB | phase_margin_deg deg | supply_shift_mv mV |
+|---|---|---|---|
+| ss_restyp_3v0_m40 | 58.20 | 89.48 | 0.0008 |
+| ss_resbcs_3v0_m40 | 57.99 | 89.47 | 0.0009 |
+| ss_reswcs_3v0_m40 | 58.39 | 89.49 | 0.0007 |
+| ff_restyp_3v0_125 | 58.69 | 89.62 | 0.0073 |
+| ff_resbcs_3v0_125 | 58.41 | 89.61 | 0.0071 |
+| ff_reswcs_3v0_125 | 58.95 | 89.63 | 0.0075 |
+
+tools/sizing/slave_crossings.py and opamp_crossings.py share tools/sizing/crossings.py; the slave
+path's table above came out the same after the move.
+
+### Times
+
+From the sign-off run named above (8 cores, signoff's runs sharing them) and one fault run.
+
+| step | diffpair | opamp |
+|---|---|---|
+| build (`python3 -m loris.build`) | under 1 s | under 1 s |
+| extraction with "rc" (pex) | 97.7 fF, 326 resistors | 212.9 fF, 627 resistors |
+| benches/opamp.sp, one corner | | 2 to 3 s |
+| benches/opamp_mc.sp, one sample | | 0.3 s |
+| the fault opamp_inputs_swapped (`signoff run` of the fault alone, master_array and opamp extracted again, seven corners) | | 130 s |
+
+The whole run took pex 270 s, spec 367 s and faults 1,002 s for the five older faults; the
+op-amp's rows add about 30 s of ngspice to spec, and its fault about two minutes, most of it
+master_array's extraction.
