@@ -96,45 +96,40 @@ class Opamp:
 
         made = {}
 
-        def unit(kind, drain, gate, source, w, l):
+        def name(kind):
             k = made.get(kind, 0)
             made[kind] = k + 1
-            return {"name": f"{kind}_{k}", "d": drain, "g": gate, "s": source, "w": w, "l": l}
+            return f"{kind}_{k}"
 
-        def dummy(kind, supply, w, l):
-            k = made.get(kind, 0)
-            made[kind] = k + 1
-            return block_rows.dummy(f"{kind}_{k}", supply, w, l)
+        def unit(kind, drain, gate, source, w, l):
+            return {"name": name(kind), "d": drain, "g": gate, "s": source, "w": w, "l": l}
+
+        def dummies(kind, supply, count, w, l):
+            return [block_rows.dummy(name(kind), supply, w, l) for _ in range(count)]
 
         # tail row below the pair
         tw, tl = self.tail_w, self.tail_l
-        row = [dummy("TDUMMY", vdd, tw, tl) for _ in range(self.tail_dummies)]
+        row = dummies("TDUMMY", vdd, self.tail_dummies, tw, tl)
         for token in self.tail_pattern:
             if token == "T":
                 row.append(unit("MT", nets["tail"], nets["bias"], vdd, tw, tl))
             else:
                 row.append(unit("MB", nets["bias"], nets["bias"], vdd, tw, tl))
-        row += [dummy("TDUMMY", vdd, tw, tl) for _ in range(self.tail_dummies)]
+        row += dummies("TDUMMY", vdd, self.tail_dummies, tw, tl)
         self.pmos_rows.append({"units": row, "w": tw, "l": tl, "band": "tail"})
 
         # load rows: A is the diode on the mirror net, B drives the output
         lw, ll = self.load_w, self.load_l
         columns = len(self.load_pattern[0]) + 2 * self.load_dummies
-        self.nmos_rows = []
-        dummy_row = {"band": "load", "w": lw, "l": ll}
-        for _ in range(self.load_dummy_rows):
-            self.nmos_rows.append(dict(dummy_row, units=[dummy("LDUMMY", vss, lw, ll)
-                                                         for _ in range(columns)]))
+        rows = [dummies("LDUMMY", vss, columns, lw, ll) for _ in range(self.load_dummy_rows)]
         for tokens in self.load_pattern:
-            row = [dummy("LDUMMY", vss, lw, ll) for _ in range(self.load_dummies)]
+            row = dummies("LDUMMY", vss, self.load_dummies, lw, ll)
             for token in tokens:
                 drain = nets["mirror"] if token == "A" else nets["out"]
                 row.append(unit("ML" + token, drain, nets["mirror"], vss, lw, ll))
-            row += [dummy("LDUMMY", vss, lw, ll) for _ in range(self.load_dummies)]
-            self.nmos_rows.append(dict(dummy_row, units=row))
-        for _ in range(self.load_dummy_rows):
-            self.nmos_rows.append(dict(dummy_row, units=[dummy("LDUMMY", vss, lw, ll)
-                                                         for _ in range(columns)]))
+            rows.append(row + dummies("LDUMMY", vss, self.load_dummies, lw, ll))
+        rows += [dummies("LDUMMY", vss, columns, lw, ll) for _ in range(self.load_dummy_rows)]
+        self.nmos_rows = [{"units": row, "w": lw, "l": ll, "band": "load"} for row in rows]
 
     @staticmethod
     def _block_ports(rows):
