@@ -37,6 +37,9 @@ set offset_mv = "$&offset"
 set tail_v = "$&v(xdut.TAIL)"
 set mirror_v = "$&v(xdut.DA)"
 set iref_ua = "$&iref"
+let shift = v(FB) - v(VGM)
+set nominal_shift = "$&shift"
+set vref_v = "$&v(INP)"
 
 * loop gain T = -v(FB) / v(INN) in unity feedback
 ac dec 20 0.1 100meg
@@ -58,20 +61,26 @@ if above > 0
 end
 
 * gain over the output window 0.70 to 1.20 V, which holds VGM at every corner with margin
-set gain_db = 1000
+set gain_db = none
+set first = 1
 foreach vout 0.70 0.80 0.90 1.00 1.10 1.20
-  let shift = 1.2 - $vout
+  let shift = $vref_v - $vout
   alter vsh dc = $&shift
   op
   set out_text = "$&v(VGM)"
   ac lin 1 0.1 0.1
   let g = real(db(-v(FB) / v(INN)))
   echo "window: out $out_text V, gain $&g dB"
-  if g < $gain_db
+  if $first = 1
     set gain_db = "$&g"
+    set first = 0
+  else
+    if g < $gain_db
+      set gain_db = "$&g"
+    end
   end
 end
-alter vsh dc = 0.243
+alter vsh dc = $nominal_shift
 
 * offset at 3.0 and 3.6 V
 alter vdd dc = 3.0
