@@ -1,6 +1,4 @@
-"""Operating points of the op-amp's devices and of a master unit at the seven locked corners, for
-loris/model/loop.py; writes loris/model/data/opamp_op.csv and vgm_wire.csv. Run from the project
-root after make (and after signoff, for the extracted wiring of VGM)."""
+"""Operating points of the op-amp's devices per locked corner, for loris/model/loop.py (run after make)."""
 
 import os
 import re

@@ -1,7 +1,4 @@
-"""The reference loop's op-amp: pair, tail and load sizes against gain, phase margin and supply shift
-(benches/opamp.sp) and against the loop's own gain and phase margin with an ideal mirror
-(tools/sizing/opamp_loop.sp), at the seven locked corners on schematic netlists; run from the
-project root after make."""
+"""Op-amp candidates on its bench and on a loop stand-in at the seven locked corners (run after make)."""
 
 import concurrent.futures
 import os
