@@ -115,16 +115,17 @@ def check_centroids(pattern, n_in, n_out, pitch):
 class Row:
     """A row of units between its tie spine and the routing channel, a tie in every gap.
     Slots hold a unit's dict with its nets d, g, s, or None for a dummy; facing is "up"
-    when the channel lies above the row."""
+    when the channel lies above the row. untied gives the untied gaps even where every
+    source is on the tie net, so that the row keeps the pitch of untied rows beside it."""
 
-    def __init__(self, slots, device, w, l, tie_net, facing, own_spine, tie_kind):
+    def __init__(self, slots, device, w, l, tie_net, facing, own_spine, tie_kind, untied=False):
         self.slots = slots
         self.w, self.l = w, l
         self.tie_net = tie_net
         self.facing = facing
         self.own_spine = own_spine
         self.tie_kind = tie_kind
-        self.tied = all(slot["s"] == tie_net for slot in slots if slot is not None)
+        self.tied = not untied and all(slot["s"] == tie_net for slot in slots if slot is not None)
         self.gap_kind = TIED if self.tied else UNTIED
 
         unit = devices.outline(device, w, l)

@@ -83,10 +83,9 @@ class Opamp:
         self.load_dummy_rows = count(load.get("dummy_rows", 1), "load dummy rows", 0)
 
         self._circuit()
-        self.pmos = block_rows.Block(self.name + "_pmos", PMOS, self.pmos_rows, self.nets["vdd"],
-                                     self._block_ports(self.pmos_rows))
-        self.nmos = block_rows.Block(self.name + "_nmos", NMOS, self.nmos_rows, self.nets["vss"],
-                                     self._block_ports(self.nmos_rows))
+        # the blocks are drawn without labels, so they take no ports; draw() labels the nets
+        self.pmos = block_rows.Block(self.name + "_pmos", PMOS, self.pmos_rows, self.nets["vdd"], [])
+        self.nmos = block_rows.Block(self.name + "_nmos", NMOS, self.nmos_rows, self.nets["vss"], [])
 
     def _circuit(self):
         """Both blocks' rows with every unit and its nets; the netlist and the layout follow them."""
@@ -131,16 +130,6 @@ class Opamp:
         rows += [dummies("LDUMMY", vss, columns, lw, ll) for _ in range(self.load_dummy_rows)]
         self.nmos_rows = [{"units": row, "w": lw, "l": ll, "band": "load"} for row in rows]
 
-    @staticmethod
-    def _block_ports(rows):
-        nets = []
-        for spec in rows:
-            for unit in spec["units"]:
-                for net in (unit["d"], unit["g"], unit["s"]):
-                    if net not in nets:
-                        nets.append(net)
-        return nets
-
     def ports(self):
         nets = self.nets
         return [nets["inp"], nets["inn"], nets["out"], nets["bias"], nets["vdd"], nets["vss"]]
@@ -168,12 +157,8 @@ class Opamp:
 
     @staticmethod
     def _extent(block):
-        """Left and right edges of a drawn block: NWell or ring, and its trunks."""
-        enclosure = rings.NW_ENC if block.device == PMOS else 0.0
-        X1, _, X2, _ = block.outer
-        left = min([X1 - enclosure] + [x - STUB_W / 2 for x in block.trunk_x.values()])
-        right = max([X2 + enclosure] + [x + STUB_W / 2 for x in block.trunk_x.values()])
-        return left, right
+        """Left and right edges of a drawn block, its NWell included."""
+        return block.edges(rings.NW_ENC if block.device == PMOS else 0.0)
 
     def draw(self, layout=None):
         layout = layout or db.Layout()

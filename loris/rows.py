@@ -53,23 +53,6 @@ def pack(chunks, capacity):
     return rows
 
 
-class BandRow(Row):
-    """A Row that takes untied gaps when told to, even where every source is on the tie
-    net, so that it keeps the slot pitch of the untied rows in its band."""
-
-    def __init__(self, *args, untied=False):
-        self.untied = untied
-        super().__init__(*args)
-
-    @property
-    def tied(self):
-        return self._tied and not self.untied
-
-    @tied.setter
-    def tied(self, value):
-        self._tied = value
-
-
 class Block:
     """Rows of units stacked downwards, each facing its own channel below. A row is a
     dict with its units (dummies flagged), w, l and band; rows of one band get one
@@ -93,8 +76,8 @@ class Block:
         self.rows = []
         for band, spec in zip(self.bands, rows):
             slots = [None if unit.get("dummy") else unit for unit in spec["units"]]
-            row = BandRow(slots, device, spec["w"], spec["l"], supply, "down", False,
-                          self.tie_kind, untied=band in untied)
+            row = Row(slots, device, spec["w"], spec["l"], supply, "down", False, self.tie_kind,
+                      untied=band in untied)
             self.rows.append(row)
         for row in self.rows:
             row.place(-row.width / 2, 0.0)
@@ -207,10 +190,15 @@ class Block:
             pin = (x - half, y_top - 0.5, x + half, y_top) if net in self.ports else None
             canvas.label("Metal3", net, x, y_top - 0.25, pin_box=pin)
 
-    def size(self):
-        """Drawn width and height in um, trunks and pins included."""
-        X1, Y1 = self.x1 - rings.TIE_W, self.y1 - rings.TIE_W
-        X2, Y2 = self.x2 + rings.TIE_W, self.y2 + rings.TIE_W
+    def edges(self, well=0.0):
+        """Left and right drawn edges in um of the ring grown by `well`, and of the trunks."""
+        X1, X2 = self.x1 - rings.TIE_W - well, self.x2 + rings.TIE_W + well
         left = min([X1] + [x - STUB_W / 2 for x in self.trunk_x.values()])
         right = max([X2] + [x + STUB_W / 2 for x in self.trunk_x.values()])
+        return left, right
+
+    def size(self):
+        """Drawn width and height in um, trunks and pins included."""
+        left, right = self.edges()
+        Y1, Y2 = self.y1 - rings.TIE_W, self.y2 + rings.TIE_W
         return pdk.snap(right - left), pdk.snap(Y2 + PIN_RISE - Y1)
