@@ -54,6 +54,9 @@ vvrd RH 0 {vrd}
 vrep RH RD 0
 fref 0 VGM vlo 4
 frep VGM 0 vrep 1
+* clamp above 2.5 V: on one extraction a restarted point at W = 64 to 1 ran VGM to 44 kV, where
+* PSP holds a spurious state with the replica off; below 2.5 V it draws nothing
+bclamp VGM 0 i = 1e-4 * max(v(VGM) - 2.5, 0)
 .nodeset v(VGM)=1.0
 
 * bias generator as the reference loop will hold it: each bias is a diode-connected replica

@@ -285,3 +285,13 @@ Found in this project's runs
      - None in the op-amp: IBIAS stays a pin and the benches feed it. The start-up circuit that
        leaves no zero-current state belongs to the loop cell.
      - Open: the ``startup`` row arrives with the reference loop (``unbuilt:cell:reference_loop``).
+   * - P11
+     - Magic names the extracted net pieces differently from one run to the next, and on one
+       extraction (the CI run of 0091d1d) slave_path's point after the W = 64 to W = 1 change did
+       not converge from the last; gmin and source stepping then settled at VGM = 44 kV with the
+       replica off, and the tt and fs_3v6_m40 runs printed no figures.
+     - high
+     - A bench clamp on VGM that draws 0.1 mA/V above 2.5 V and nothing below it
+       (``benches/slave_stack.inc``); VGM peaks at 0.957 V in the healthy sweep.
+     - The two failed decks of that run, rerun with the clamp: every figure equal to the earlier
+       run's to nine digits; ``.ci/run`` on a clean clone after the change.

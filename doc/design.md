@@ -552,7 +552,9 @@ iterations on the schematic netlists (25 s at tt, one core) and 10,100 on the ex
 (230 s at tt, on a machine busy with other runs). The bench reads every margin from labelled
 node voltages, and reads vdss from a copy of each on device driven from the same nodes. The unit's knee comes from a
 unit copy at VGM whose drain is swept along the index. A run prints no figures when the servo
-misses 4 I_REF at any code by more than 0.01 %.
+misses 4 I_REF at any code by more than 0.01 %. A clamp on VGM that draws nothing below 2.5 V keeps a
+restarted point out of a spurious state in which PSP, with VGM at kilovolts, holds the replica
+off; one extraction fell into it at tt and fs_3v6_m40 before the clamp.
 
 `benches/slave_ends.sp` runs the same circuit (benches/slave_stack.inc) over codes 0 and 31 at
 W = 1 on each output, in 25 points. It carries code0_error and code31_error, so that the two
