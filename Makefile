@@ -1,5 +1,5 @@
 # loris: build the decoder's views into build/, check them, test, sign off.
-CELLS := master_array mirror_cascode mirror_wilson master_switches ladder diffpair opamp
+CELLS := master_array mirror_cascode mirror_wilson master_switches ladder diffpair opamp rref_array bias rail_caps reference_loop
 # loris.checks holds the unit arrays' invariants (the pair is one), so only these are checked
 ARRAYS := master_array diffpair
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -28,7 +28,9 @@ First review
        come from labelled node voltages.
      - The static bench's output format carries I_REF as its own column (``loris/model/measure.py``;
        ``tests/test_model_measure.py``: a missing, zero or wandering I_REF fails, and one reported twice
-       too large fails row 1). Open: the bench arrives with the reference loop and the decoder top.
+       too large fails row 1). Row ``iref_error`` reads I(RREF_LO) on the extracted reference_loop
+       at the seven corners against V_REF over R_R as drawn. Open: row 1's static bench arrives
+       with the decoder top.
    * - 2
      - A one-pitch centroid tolerance lets most swaps of two units through.
      - high
@@ -71,6 +73,8 @@ First review
      - The ratio is fixed at 4:1 by the four-unit replica.
      - Cells ``mirror_cascode`` and ``mirror_wilson`` (four input units, one output unit;
        ``tests/test_mirrors.py``); rows ``mirror_error`` and ``mirror_window`` at the seven corners.
+       In the loop, ``benches/reference.sp`` prints the replica's current over four I_REF, and row
+       ``mirror_ratio_mc`` holds its sigma over 40 samples.
    * - 7
      - The output stack does not close hot (sf, 3.0 V, 125 C, W = 64).
      - high
@@ -107,7 +111,9 @@ First review
        review, case 2).
      - ``python3 -m loris.model drift``: 7.56 % rhigh gives 0.38 % (typ), 0.54 % (bcs, wcs), against
        2.89 % for all rppd; ngspice on the kit's resistors agrees within 0.0002 %
-       (``tools/sizing/drift_check.py``). Open: the drift bench arrives with the reference loop.
+       (``tools/sizing/drift_check.py``). Through the extracted loop, ``benches/loop_drift.sp``
+       prints the master unit's spread over the three temperatures at the seven corners (stretch
+       row ``loop_fs_drift``); the decoder's own drift bench stays open with the decoder top.
 
 Second review
 -------------
@@ -135,7 +141,8 @@ Second review
      - The drift row was left to a V_REF source that cannot move it.
      - medium
      - R_R in rppd with an rhigh part.
-     - As first review, finding 11.
+     - As first review, finding 11; ``tools/sizing/rhigh_share.py`` compares six rhigh lengths at
+       typ, bcs and wcs, and the drawn 19.06 um has the least worst-corner spread (0.541 %).
    * - 3
      - A sign pair on top of the leg switches leaves 38 to 56 mV at ss, 125 C.
      - high
@@ -164,13 +171,15 @@ Third review
      - Row ``mirror_headroom``: the cascode's input stays at or above 0.8 V with 14.4 uA in, at every
        corner (0.894 V at ss_resbcs_3v0_m40 in the schematic). R's four always-on elements at VBM are
        drawn in cell ``master_switches``; the slave path holds their drain at 1.5 V, and the healthy
-       code-31 error is at most 0.0113 step at the seven corners. Open: the supply figure (row 4)
-       arrives with the reference loop and the decoder top.
+       code-31 error is at most 0.0113 step at the seven corners. In the extracted loop VBM comes
+       from the bias cell, and row ``iref_supply_change`` holds I_REF from 3.0 to 3.6 V. Open:
+       row 4 itself arrives with the decoder top.
    * - 2
      - The rhigh share moves with the resistor corner.
      - medium
      - The share is set for the least worst-corner spread.
-     - ``python3 -m loris.model drift`` at typ, bcs and wcs (first review, finding 11).
+     - ``python3 -m loris.model drift`` and ``tools/sizing/rhigh_share.py`` at typ, bcs and wcs
+       (first review, finding 11; second review, case 2).
    * - 3
      - The area budget left out the ladder.
      - low
@@ -284,7 +293,9 @@ Found in this project's runs
      - high
      - None in the op-amp: IBIAS stays a pin and the benches feed it. The start-up circuit that
        leaves no zero-current state belongs to the loop cell.
-     - Open: the ``startup`` row arrives with the reference loop (``unbuilt:cell:reference_loop``).
+     - Row ``startup`` (``benches/startup.sp``, VDD ramped in 10 us from all off): every rail,
+       VGM and I_REF within 0.1 % of its operating point at the seven corners. The op-amp is
+       biased by the bias cell's beta multiplier, which has its own start-up (P12).
    * - P11
      - Magic names the extracted net pieces differently from one run to the next, and on one
        extraction (the CI run of 0091d1d) slave_path's point after the W = 64 to W = 1 change did
@@ -295,3 +306,29 @@ Found in this project's runs
        (``benches/slave_stack.inc``); VGM peaks at 0.957 V in the healthy sweep.
      - The two failed decks of that run, rerun with the clamp: every figure equal to the earlier
        run's to nine digits; ``.ci/run`` on a clean clone after the change.
+   * - P12
+     - With IBIAS drawn by a master-unit copy on VGM, the op-amp's tail follows its own output; the
+       OTA's imbalance (DA 0.3 V below OUT) makes that positive feedback larger than the output's
+       conductance. On the extracted loop at tt the loop gain was 47 dB instead of 76 dB and
+       iref_error 1.02 %.
+     - high
+     - The op-amp's bias comes from a beta multiplier in the bias cell with its own start-up; every
+       other copy still comes from VGM.
+     - Rows ``iref_error`` and ``loop_phase_margin`` at the seven corners; ``tests/test_bias.py``
+       (IBIAS is not drawn by a device on VGM).
+   * - P13
+     - A parameter written with a unit after braces (``w={pw}u``) is read by ngspice as metres: a
+       10 m wide PMOS whose junction leakage at 125 C carried microamperes, so a study deck of the
+       bias put its levels at 1.8 to 2.5 V at the hot corners while tt looked right.
+     - medium
+     - Parameters are written in metres (``{pw*1e-6}``) or carry their unit inside (``lw = 20u``).
+     - The study runs that followed at the seven corners. A search of benches/ finds no ``}u``;
+       in tools/sizing the only hits are Python format strings, which print numbers.
+   * - P14
+     - The composer's 0.29 um supply tracks, some 500 um long, dropped the bias cell's VSS and VDD
+       by a few millivolts under its 55 uA; its copies of I_REF ran about 3 % low and VBL sat
+       41 mV below the schematic's at tt (extracted reference_loop).
+     - high
+     - Supplies run on 2 um tracks with 1 um risers and two vias at each step.
+     - Extracted reference_loop at tt (``signoff sim``): VBM, VGL and VBL within 5, 9 and 14 mV of
+       the schematic (1.3772, 1.7846 and 2.2335 V against 1.3818, 1.7936 and 2.2470 V).

@@ -17,11 +17,16 @@ DEVICES = {
     "sg13_hv_nmos": ("nmosHV", "sg13_hv_nmos"),
     "sg13_hv_pmos": ("pmosHV", "sg13_hv_pmos"),
     "rppd": ("rppd", "rppd"),
+    "rhigh": ("rhigh", "rhigh"),
     "ptap1": ("ptap1", None),
     "ntap1": ("ntap1", None),
 }
 
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+RESISTORS = ("rppd", "rhigh")
+
+# PCell parameters given in um; the others (ng, b) are counts
+LENGTHS = ("w", "l", "ws", "ps")
 
 _LIBRARY = None
 
@@ -64,13 +69,14 @@ def um(value):
 
 
 def pcell(layout, device, kit=pdk.KIT, **params):
-    """A PCell variant of `device` in `layout`; lengths in um become the kit's strings."""
+    """A PCell variant of `device` in `layout`; lengths in um become the kit's strings,
+    counts such as b (a resistor's bends) plain numbers."""
     pdk.check_kit(kit)
     if device not in DEVICES:
         raise ValueError(f"unknown device {device!r}: loris knows {', '.join(sorted(DEVICES))}")
     library()
     name = DEVICES[device][0]
-    strings = {k: (v if isinstance(v, str) else um(v) if k in ("w", "l", "b", "ws") else str(v))
+    strings = {k: (v if isinstance(v, str) else um(v) if k in LENGTHS else str(v))
                for k, v in params.items()}
     if layout.technology_name != "sg13g2":
         layout.technology_name = "sg13g2"

@@ -15,6 +15,7 @@ from . import pdk
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_MOS = {"sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos"}
+KIT_RESISTORS = {"rppd", "rhigh"}
 
 MATCH_LINE = re.compile(r"INFO : Congratulations! Netlists match\.")
 MISMATCH_LINE = re.compile(r"ERROR : Netlists don't match")
@@ -31,17 +32,20 @@ def _show(path):
     return path if relative.startswith("..") else relative
 
 
-class KitMosReader(db.NetlistSpiceReaderDelegate):
+class KitDeviceReader(db.NetlistSpiceReaderDelegate):
     """Reads X calls of kit MOS models as MOS4 devices, the way the kit deck's reader
-    takes M elements (W times m, in micrometres)."""
+    takes M elements (W times m, in micrometres), and X calls of kit poly resistors as
+    the deck's three-terminal resistors (w, l and ps in micrometres, b and m)."""
 
     def wants_subcircuit(self, name):
-        return name.lower() in KIT_MOS
+        return name.lower() in KIT_MOS | KIT_RESISTORS
 
     def element(self, circuit, element, name, model, value, nets, params):
         if element != "X":
             return super().element(circuit, element, name, model, value, nets, params)
         model = model.lower()
+        if model in KIT_RESISTORS:
+            return self.resistor(circuit, name, model, nets, params)
         if len(nets) != 4:
             self.error(f"{model} {name} needs 4 nets (D G S B), has {len(nets)}")
         if "W" not in params or "L" not in params:
@@ -59,12 +63,68 @@ class KitMosReader(db.NetlistSpiceReaderDelegate):
         device.set_parameter("L", params["L"] * 1e6)
         return True
 
+    def resistor(self, circuit, name, model, nets, params):
+        if len(nets) != 3:
+            self.error(f"{model} {name} needs 3 nets (two ends and the bulk), has {len(nets)}")
+        if "W" not in params or "L" not in params:
+            self.error(f"{model} {name} has no w or l")
+
+        # the layout holds one device per unit and the deck runs without simplify,
+        # so m parallel units are written as m devices of m=1
+        units = params.get("M", 1.0)
+        if units < 1 or units != int(units):
+            self.error(f"{model} {name} has m={units:g}, not a whole number of units")
+        netlist = circuit.netlist()
+        device_class = netlist.device_class_by_name(model)
+        if device_class is None:
+            device_class = kit_resistor_class(model)
+            netlist.add(device_class)
+        for unit in range(int(units)):
+            device = circuit.create_device(device_class, name if units == 1 else f"{name}_{unit}")
+            for terminal, net in enumerate(nets):
+                device.connect_terminal(terminal, net)
+            device.set_parameter("w", params["W"] * 1e6)
+            device.set_parameter("l", params["L"] * 1e6)
+            device.set_parameter("ps", params.get("PS", 0.0) * 1e6)
+            device.set_parameter("b", params.get("B", 0.0))
+            device.set_parameter("m", 1.0)
+        return True
+
+
+def kit_resistor_class(model):
+    """A device class shaped like the deck's DeviceCustomRes: ends MODEL_1 and MODEL_2,
+    bulk MODEL_sub, parameters w, l, ps, b and m."""
+    device_class = db.DeviceClass()
+    device_class.name = model
+    for terminal in ("1", "2", "sub"):
+        device_class.add_terminal(db.DeviceTerminalDefinition(f"{model}_{terminal}"))
+    for parameter in ("w", "l", "ps", "b"):
+        device_class.add_parameter(db.DeviceParameterDefinition(parameter))
+    device_class.add_parameter(db.DeviceParameterDefinition("m", "multiplier", 1.0, True))
+    return device_class
+
+
+class KitResistorWriter(db.NetlistSpiceWriterDelegate):
+    """Writes kit resistors in the deck's poly resistor form
+    (R name end end bulk model w= l= ps= b= m=) and leaves other devices to the writer."""
+
+    def write_device(self, device):
+        device_class = device.device_class()
+        if device_class.name not in KIT_RESISTORS:
+            return super().write_device(device)
+        nets = [self.net_to_string(device.net_for_terminal(i)) for i in range(3)]
+        values = [f"{key}={device.parameter(key):.10g}u" for key in ("w", "l", "ps")]
+        values += [f"{key}={device.parameter(key):.10g}" for key in ("b", "m")]
+        self.emit_line(" ".join([f"R{device.expanded_name()}"] + nets
+                                + [device_class.name] + values))
+
 
 def convert_netlist(spice, cdl, cell):
-    """Writes the loris netlist as the CDL the kit deck reads; returns the kit MOS count."""
+    """Writes the loris netlist as the CDL the kit deck reads; returns the kit device
+    count (MOS and resistors)."""
     netlist = db.Netlist()
     try:
-        netlist.read(spice, db.NetlistSpiceReader(KitMosReader()))
+        netlist.read(spice, db.NetlistSpiceReader(KitDeviceReader()))
     except RuntimeError as e:
         message = str(e).splitlines()[0].removesuffix(" in Netlist.read")
         raise LvsError(f"netlist unreadable: {message}")
@@ -75,16 +135,16 @@ def convert_netlist(spice, cdl, cell):
     for circuit in netlist.each_circuit():
         if not any(circuit.each_device()) and not any(circuit.each_subcircuit()):
             model = circuit.name.split("(")[0]
-            raise LvsError(f"netlist: {model} is neither a kit MOS model nor a .subckt "
-                           f"of the file with devices")
+            raise LvsError(f"netlist: {model} is neither a kit MOS or resistor model nor "
+                           f"a .subckt of the file with devices")
 
-    writer = db.NetlistSpiceWriter()
+    writer = db.NetlistSpiceWriter(KitResistorWriter())
     writer.use_net_names = True
     writer.with_comments = False
     netlist.write(cdl, writer, f"{cell}: written by loris.lvs from {os.path.basename(spice)} "
                                f"for the kit's KLayout LVS deck")
     return sum(1 for circuit in netlist.each_circuit() for device in circuit.each_device()
-               if device.device_class().name in KIT_MOS)
+               if device.device_class().name in KIT_MOS | KIT_RESISTORS)
 
 
 def parse_log(text):
@@ -193,7 +253,7 @@ def run(cell, build, timeout):
         shutil.rmtree(run_dir)
     os.makedirs(run_dir)
     cdl = os.path.join(run_dir, f"{cell}.cdl")
-    kit_mos = convert_netlist(spice, cdl, cell)
+    kit_devices = convert_netlist(spice, cdl, cell)
 
     # --no_simplify keeps parallel units apart, so their count is compared
     command = [sys.executable, kit_script, f"--layout={os.path.abspath(gds)}",
@@ -229,7 +289,7 @@ def run(cell, build, timeout):
     verdict, reason = decide(log_says_match, xref_ok, xref_reason)
     with open(os.path.join(run_dir, "result.txt"), "w") as f:
         f.write(f"verdict {verdict}\nreason {reason}\ncommand {' '.join(command)}\n"
-                f"kit_mos_instances {kit_mos}\nseconds {seconds:.1f}\n")
+                f"kit_instances {kit_devices}\nseconds {seconds:.1f}\n")
     return verdict, reason
 
 

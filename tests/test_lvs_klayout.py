@@ -1,12 +1,15 @@
-"""loris.lvs parsing on inputs in tests/cases/lvs_klayout/; the kit deck is not run."""
+"""loris.lvs parsing on inputs in tests/cases/lvs_klayout/, and the kit deck on a built
+resistor cell with a netlist made wrong on purpose."""
 
 import os
+import re
+import shutil
 import subprocess
 import sys
 
 import pytest
 
-from loris import lvs
+from loris import lvs, pdk
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -128,6 +131,94 @@ def test_convert_bad_netlist_fails(tmp_path, old, new):
     assert bad != case("tiny.spice")
     with pytest.raises(lvs.LvsError):
         convert(tmp_path, bad)
+
+
+DIVIDER = """.subckt tiny A B VSS
+XR1 A N1 VSS rppd w=1u l=49.7u b=0 m=1
+XR2 N1 B VSS rhigh w=0.5u
++ l=19.06u b=0 m=2
+XD1 VSS VSS VSS rppd w=1u l=49.7u b=0 m=1
+.ends tiny
+"""
+
+
+def test_convert_resistors(tmp_path):
+    text, n = convert(tmp_path, DIVIDER)
+    lines = text.splitlines()
+    assert n == 4
+    assert "RR1 A N1 VSS rppd w=1u l=49.7u ps=0u b=0 m=1" in lines
+    assert "RR2_0 N1 B VSS rhigh w=0.5u l=19.06u ps=0u b=0 m=1" in lines
+    assert "RR2_1 N1 B VSS rhigh w=0.5u l=19.06u ps=0u b=0 m=1" in lines
+    assert "RD1 VSS VSS VSS rppd w=1u l=49.7u ps=0u b=0 m=1" in lines
+    assert not any(l.startswith("X") for l in lines)
+
+
+def test_convert_resistors_with_mos(tmp_path):
+    text, n = convert(tmp_path, case("tiny.spice").replace(
+        ".ends tiny", "XR1 D1 VGM VSS rppd w=1u l=20u b=0 m=1\n.ends tiny"))
+    assert n == 3
+    assert "MU1_0 D1 VGM VSS VSS sg13_hv_nmos L=9U W=5U " in text
+    assert "RR1 D1 VGM VSS rppd w=1u l=20u ps=0u b=0 m=1" in text
+
+
+@pytest.mark.parametrize("old,new", [
+    ("XR1 A N1 VSS rppd", "XR1 A N1 VSS rsilicide"),     # unknown model
+    ("XR1 A N1 VSS rppd", "XR1 A N1 rppd"),              # no bulk
+    ("rppd w=1u l=49.7u b=0 m=1\nXR2", "rppd w=1u b=0 m=1\nXR2"),   # no l
+    ("b=0 m=2", "b=0 m=1.5"),                            # part of a unit
+])
+def test_convert_bad_resistor_fails(tmp_path, old, new):
+    bad = DIVIDER.replace(old, new)
+    assert bad != DIVIDER
+    with pytest.raises(lvs.LvsError):
+        convert(tmp_path, bad)
+
+
+def kit_deck_ready():
+    if shutil.which("klayout") is None:
+        return False
+    try:
+        kit = pdk.kit_path()
+    except pdk.KitError:
+        return False
+    built = all(os.path.isfile(os.path.join(ROOT, "build", view, f"rref_array.{view}"))
+                for view in ("gds", "spice"))
+    return built and os.path.isfile(os.path.join(kit, "tech", "lvs", "run_lvs.py"))
+
+
+def first_resistor(text):
+    for match in re.finditer(r"^(X\S+) (\S+) (\S+) VSS rppd (.*)$", text, re.M):
+        if "VSS" not in match.group(2, 3) and match.group(2) != match.group(3):
+            return match
+    pytest.fail("no rppd between two signal nets in build/spice/rref_array.spice")
+
+
+def longer(match):
+    rest = re.sub(r"\bl=([0-9.]+)u", lambda m: f"l={float(m.group(1)) + 0.1:g}u",
+                  match.group(4))
+    return f"{match.group(1)} {match.group(2)} {match.group(3)} VSS rppd {rest}"
+
+
+def moved(match):
+    return f"{match.group(1)} {match.group(2)} VSS VSS rppd {match.group(4)}"
+
+
+@pytest.mark.parametrize("change,verdict", [(None, "MATCH"), (longer, "MISMATCH"),
+                                            (moved, "MISMATCH")])
+def test_kit_deck_resistor_verdict(tmp_path, change, verdict):
+    # a missing tool or view fails the test: make test builds the views before pytest runs
+    assert kit_deck_ready(), "klayout, the kit deck or the built rref_array views are missing"
+    for view in ("gds", "spice"):
+        os.makedirs(tmp_path / view)
+        shutil.copy(os.path.join(ROOT, "build", view, f"rref_array.{view}"), tmp_path / view)
+    spice = tmp_path / "spice" / "rref_array.spice"
+    text = spice.read_text()
+    if change is not None:
+        match = first_resistor(text)
+        text = text.replace(match.group(0), change(match))
+        assert text != spice.read_text()
+        spice.write_text(text)
+    assert lvs.run("rref_array", str(tmp_path), 300)[0] == verdict
 
 
 def test_cli_missing_build_exits_nonzero(tmp_path):

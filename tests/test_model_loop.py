@@ -192,3 +192,36 @@ def test_offset_sigma_against_monte_carlo():
     with open(os.path.join(CASES, "opamp_mc_tt.txt")) as handle:
         measured = float(re.search(r"^offset_sigma_mv = (\S+)", handle.read(), re.M).group(1))
     assert 1e3 * sigma == pytest.approx(measured, rel=0.30)
+
+
+def test_resistor_sigma_by_hand():
+    text = open(os.path.join(CASES, "resistor_mismatch.lib")).read()
+    # sheet 1.5 % / sqrt(49.7), width 1 % / sqrt(49.7), length 0.01 / 49.7 in %
+    hand = math.sqrt((1.5 / math.sqrt(49.7)) ** 2 + (1.0 / math.sqrt(49.7)) ** 2 + (1.0 / 49.7) ** 2)
+    assert loop.resistor_sigma_pct("rppd", 1.0, 49.7, text=text) == pytest.approx(hand, rel=1e-9)
+    # a wider, shorter segment spreads more in its length and less in its width
+    assert loop.resistor_sigma_pct("rppd", 2.0, 10.0, text=text) != loop.resistor_sigma_pct(
+        "rppd", 1.0, 20.0, text=text)
+
+
+def test_resistor_sigma_garbled_fails():
+    text = open(os.path.join(CASES, "resistor_mismatch.lib")).read()
+    with pytest.raises(loop.TableError, match="smm_w"):
+        loop.resistor_sigma_pct("rhigh", 1.0, 19.06, text=text)
+    with pytest.raises(loop.TableError, match="no rppoly"):
+        loop.resistor_sigma_pct("rppoly", 1.0, 19.06, text=text)
+
+
+def test_rref_sigma_weights_segments():
+    text = open(os.path.join(CASES, "resistor_mismatch.lib")).read().replace(
+        "+smm_l=0.01\n.ends rhigh", "+smm_w=0.01\n+smm_l=0.01\n.ends rhigh")
+    kit = drift.load_kit()
+    one = drift.Geometry((drift.Segment("rppd", 1.0, 49.7, 27),))
+    # 27 equal segments in series: one segment's sigma over the root of 27
+    single = loop.resistor_sigma_pct("rppd", 1.0, 49.7, text=text)
+    assert loop.rref_sigma_pct(one, kit, text=text) == pytest.approx(single / math.sqrt(27), rel=1e-9)
+
+
+def test_iref_sigma_adds_in_quadrature():
+    assert loop.iref_sigma_pct(1.2e-3, 0.1) == pytest.approx(math.sqrt(0.1 ** 2 + 0.1 ** 2))
+    assert loop.iref_sigma_pct(0.0, 0.2) == pytest.approx(0.2)

@@ -264,6 +264,49 @@ def offset_sigma(pair_gm_id, load_gm_id, sizes, pmos=None, nmos=None):
     return math.sqrt(2 * half ** 2 + 2 * side ** 2) / pair_gm_id
 
 
+MISMATCH_FILE = "resistors_mod_mismatch.lib"
+
+
+def resistor_sigma_pct(device, w, l, folder=None, text=None):
+    """Sigma of one resistor segment, %, from the kit's r3_cmc mismatch terms: the sheet's
+    (smm_rsh, % for 1 um2) over the root of the area, and the width's and length's (smm_w,
+    smm_l, absolute um) as fractions of the segment."""
+    if text is None:
+        folder = folder or drift.models_dir()
+        text = files.read_text(os.path.join(folder, MISMATCH_FILE), TableError)
+    block = re.search(rf"(?ims)^\.subckt\s+{device}\b(.*?)^\.ends", text)
+    if not block:
+        raise TableError(f"{MISMATCH_FILE}: no {device} subcircuit")
+    found = {}
+    for name in ("smm_rsh", "smm_w", "smm_l"):
+        match = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", block.group(1))
+        if not match:
+            raise TableError(f"{MISMATCH_FILE}: {device} has no {name}")
+        found[name] = float(match.group(1))
+    sheet = found["smm_rsh"] / math.sqrt(w * l)
+    width = 100 * found["smm_w"] / (w * math.sqrt(l))
+    length = 100 * found["smm_l"] / (l * math.sqrt(w))
+    return math.sqrt(sheet ** 2 + width ** 2 + length ** 2)
+
+
+def rref_sigma_pct(geometry, kit, folder=None, text=None):
+    """Sigma of R_R, %: every segment's own sigma weighted by its share of R_R at typ, 27 C."""
+    total = drift.r_ref(geometry, 27.0, "typ", kit)
+    variance = 0.0
+    for segment in geometry.segments:
+        if not segment.count:
+            continue
+        share = drift.r_ref(drift.Geometry((segment,)), 27.0, "typ", kit) / total / segment.count
+        sigma = resistor_sigma_pct(segment.device, segment.w, segment.l, folder, text)
+        variance += segment.count * (share * sigma) ** 2
+    return math.sqrt(variance)
+
+
+def iref_sigma_pct(offset, rref_pct, v_ref=V_REF):
+    """Sigma of I_REF, %: the op-amp's offset over V_REF and R_R's own spread."""
+    return math.sqrt((100 * offset / v_ref) ** 2 + rref_pct ** 2)
+
+
 def least(made, key):
     """The loop of least `key`; the first such on a tie."""
     if not made:
@@ -294,4 +337,8 @@ def report(table=TABLE, wire_path=WIRE):
     pair, load = points[("tt", "pair")], points[("tt", "load")]
     sigma = offset_sigma(pair.gm / abs(pair.ids), load.gm / abs(load.ids), sizes)
     lines.append(f"offset sigma at tt (Pelgrom, pair and load): {1e3 * sigma:.3f} mV")
+    kit = drift.load_kit()
+    rref = rref_sigma_pct(drift.chosen_geometry(kit), kit)
+    lines.append(f"R_R sigma (kit resistor mismatch): {rref:.4f} %; I_REF sigma: "
+                 f"{iref_sigma_pct(sigma, rref):.4f} %")
     return lines

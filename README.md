@@ -2,8 +2,9 @@
 
 loris is a Python library on klayout.db that draws matched SG13G2 3.3 V analog structures
 (unit current-source arrays, cascode and Wilson mirrors, M-2M ladders with three-way leg
-switches, switch arrays, interdigitated differential pairs, a five-transistor op-amp and guard
-rings now; rppd resistor arrays, the full channel router and hv logic gates as they are built) from a small description, and writes for each cell its GDS, a SPICE
+switches, switch arrays, interdigitated differential pairs, a five-transistor op-amp, rppd and
+rhigh resistor arrays, a bias generator and guard rings now, and blocks composed of these cells;
+the full channel router and hv logic gates as they are built) from a small description, and writes for each cell its GDS, a SPICE
 netlist written from the description (never read back from the layout) and, for blocks, a
 LEF. Its proof is a transistor-level CMOS port of a 1985 A-law (A-128) PCM decoder on the
 IHP SG13G2 kit. What is built and what is still open is listed in `signoff/pending`.
@@ -34,7 +35,7 @@ ladder, budget, drift, supply, headroom, loop).
 
 ## Layout
 
-    loris/            the library (pdk, devices, geom, patterns, array, mirrors, rows, ladder, switches, diffpair, opamp, rings, router, lvs, build, checks/, model/)
+    loris/            the library (pdk, devices, geom, patterns, array, mirrors, rows, ladder, switches, diffpair, opamp, resistors, bias, compose, rings, router, lvs, build, checks/, model/)
     cells/            one description per cell
     benches/          ngspice decks (and the generator of the slave benches' control tables)
     signoff/          decoder.toml, the locked decoder.limits.toml, pending

@@ -697,14 +697,16 @@ input sits at V_REF = 1.2 V (the level of the thesis's bandgap, chapter VI). An 
 would leave its tail about 0.2 V at ss, -40 C. The tail is one 10/5 um unit mirrored from four
 bias units, so it carries a quarter of the current drawn from IBIAS. With IBIAS at I_REF, the
 op-amp draws 1.25 I_REF (4.0 uA at tt). The load is two master-unit-sized devices (5/10 um) a
-side, on a cross-quad.
+side, on a cross-quad. The op-amp's own benches feed IBIAS with I_REF; in the reference loop the
+bias cell's beta multiplier feeds it (2.45 uA at tt), since a bias taken from VGM defeats the loop
+(see the reference loop below).
 
 | pin | net | |
 |---|---|---|
 | INP | non-inverting input | V_REF |
 | INN | inverting input | X, the top of R_R |
 | OUT | output | VGM |
-| IBIAS | bias current, drawn out of the pin | I_REF from the loop |
+| IBIAS | bias current, drawn out of the pin | I_REF in the op-amp's benches, the bias cell's core in the loop |
 | VDD, VSS | supplies | |
 
 TAIL and DA (the mirror's diode node) are labelled inside the cell for the bench.
@@ -827,7 +829,10 @@ loris/model/mismatch.py's kit coefficients and the tt gm/Id of the op table, ref
 input through the pair's gm/Id of 16.2 /V) is 1.091 mV; the samples' sigma is 16 % above it,
 within the 30 % asked. The same 40 samples on the schematic netlist (`signoff sim
 signoff/decoder.toml opamp_mc --schematic --samples 40`) gave 1.079 mV. With 40 samples the
-sigma itself has a spread of about 11 %.
+sigma itself has a spread of about 11 %. Since R_R's copy in benches/rref.inc is drawn without mismatch
+(mm_ok=0, so that the loop's Monte Carlo compares against the nominal R_R), its 28 resistors no
+longer take draws from the same seeds, and every later sample differs: the sign-off run of the
+reference loop's commit gives 0.981 mV for the same row.
 
 ### Drawing
 
@@ -890,3 +895,250 @@ From the sign-off run named above (8 cores, signoff's runs sharing them) and one
 The whole run took pex 270 s, spec 367 s and faults 1,002 s for the five older faults; the
 op-amp's rows add about 30 s of ngspice to spec, and its fault about two minutes, most of it
 master_array's extraction.
+
+## reference_loop, bias and rref_array: the reference loop
+
+### Circuit
+
+The op-amp compares VREF with X, the top of R_R, and drives VGM. VGM is the gate line of the
+master array, whose four-unit replica R draws 4 I_REF through its always-on elements at VBM
+(cell master_switches, drain RD). The cascode mirror (mirror_cascode) takes that current in at
+RD and gives a quarter of it to X, so the loop holds I(R_R) = V_REF / R_R, one master unit.
+R_R's low end is the pin RREF_LO. The bias cell makes VBM, VGL and VBL from copies of I_REF,
+and it biases the op-amp from a circuit of its own.
+
+| pin of reference_loop | net |
+|---|---|
+| VREF | the op-amp's non-inverting input, fed by the bench's ideal source |
+| VGM | the op-amp's output, to the master array's gate line |
+| RD | the mirror's input, to the replica's always-on elements in master_switches |
+| RREF_LO | R_R's low end, tied to VSS by the bench through a 0 V source |
+| VBM, VGL, VBL | the bias rails, to master_switches and the ladder |
+| VDD, VSS | supplies |
+
+X is labelled inside the cell. The cell is composed (loris/compose.py) of mirror_cascode,
+rref_array, opamp and bias side by side, their pins joined on Metal2 tracks above them. R_R
+sits between the mirror and the op-amp on X's track, so that the op-amp senses X where the
+current enters R_R. VDD and VSS run on 2 um tracks with two vias at every step.
+
+### R_R
+
+R_R is 27 rppd units of 1/49.7 um in series with one rhigh unit of 1/19.06 um (7.56 % rhigh),
+374.98 kOhm at typ and 27 C. `python3 tools/sizing/rhigh_share.py` (schematic, the kit's
+resistor models) gives R_R's spread over -40, 27 and 125 C for six rhigh lengths; the chosen
+length has the least worst-corner spread, and the table agrees with `python3 -m loris.model
+drift` to the printed digit.
+
+| rhigh l um | share at typ % | R_R at typ kOhm | spread at typ % | at bcs % | at wcs % | worst % |
+|---|---|---|---|---|---|---|
+| 15 | 6.05 | 368.98 | 0.622 | 0.860 | 0.457 | 0.860 |
+| 17 | 6.80 | 371.94 | 0.455 | 0.685 | 0.397 | 0.685 |
+| 19.06 | 7.56 | 374.98 | 0.384 | 0.541 | 0.541 | 0.541 |
+| 21 | 8.26 | 377.85 | 0.504 | 0.408 | 0.769 | 0.769 |
+| 23 | 8.97 | 380.81 | 0.657 | 0.395 | 1.083 | 1.083 |
+| 25 | 9.67 | 383.76 | 0.935 | 0.498 | 1.391 | 1.391 |
+
+loris/resistors.py draws a series string of rppd and rhigh units from a description (segments,
+taps, dummies at both row ends, a row pattern, the substrate net). Every unit is a straight
+stripe drawn by the kit's PCell; neighbours that share a node are joined on Metal1 at their
+heads, other joins and every tap run on Metal2 tracks, and the taps leave on 1 um Metal3 trunks
+beside a p+ ring. rref_array folds its row so that the rhigh unit sits in the middle. It is
+61.2 x 55.5 um (3,396 um2), extracted with parasitics "c". With "rc" the heads' and trunks'
+metal adds 132 Ohm (0.035 % of R_R) in series, which the loop's iref_error carries.
+
+### Bias generator
+
+Each rail is a diode-connected replica of the device that it biases, at that device's
+full-scale current density, with its source on a level held by a follower:
+
+| rail | replica | current | level (node that the rail sets at full scale) |
+|---|---|---|---|
+| VBM | two master switch elements, 9.375/0.5 um | 2 I_REF | TM, 0.605 V (unit drains) |
+| VGL | one ladder unit scaled from 20/3 um at 64 I_REF / 24, 7.5/3 um | I_REF | TG, 0.829 V (MS) |
+| VBL | two leg switch elements, 8/1 um | 2 I_REF | TL, 1.273 V (leg drains) |
+
+The levels come from one rppd string from VSS: the three followers' diodes inject I_REF each
+at TM, TG and TL, so 3, 2 and 1 I_REF flow in its three parts and each level is V_REF times a
+ratio of resistors. The part below TL holds one rhigh unit, about R_R's share, so that VBL's
+level holds over temperature as R_R does; TM and TG move with rppd's +170 ppm/K. Each level is
+copied onto a low-impedance node (SM, SG, SL) by an NMOS follower of twice its diode's width
+carrying twice its current, so that the rail's replica sees a source that takes the drivers'
+charge back in well under a microsecond. A level taken straight from the resistor string would
+leave the rail behind R_R-sized resistance: a residual dip of Q/C on the level node that
+returns only with R C of several microseconds.
+
+The levels are trimmed by one shorter rppd unit in each part (42.3, 34.4 and 24.4 um) so that
+the rails match the ideal levels of the slave path's bench at the hot corners, where its
+least margin lies. By hand, TM = 3 I_REF (4 x 12.84 + 10.94) kOhm = 0.598 V at tt; the
+schematic gives 0.605 V at TM (the difference is the rppd head terms the hand sum leaves out).
+
+All currents are copies of I_REF taken from VGM by master-unit-sized devices (5/10 um) and a
+PMOS mirror of 10/5 um units. The op-amp's bias is not one of them: with IBIAS drawn by a unit
+on VGM, the tail current follows the loop's own output, and the five-transistor OTA's
+imbalance (DA 0.3 V below OUT) turns it into positive feedback stronger than the output's
+conductance. The loop gain fell from 76 to 47 dB and X sat 7 mV below V_REF (1.02 % of
+I_REF, run on the extracted cells at tt). The op-amp is therefore biased by a beta multiplier
+(one 10/2 um unit against eight over three rppd units) with its own start-up: a sense copy
+pulls node K low once the core carries current, and two 0.5/30 um PMOS in series pull K up
+otherwise, which turns on a 1/10 um device that draws the core's PMOS diode down. IBIAS is
+2.45 uA at tt. The loop has no zero-current state left: with the op-amp biased, X below V_REF
+drives VGM up, the copies come up with it, and VBM turns the replica on.
+
+| devices in bias | W/L um | units |
+|---|---|---|
+| copies of I_REF on VGM (mirror input, follower sinks) | 5/10 | 12 |
+| PMOS mirror and the core's PMOS pair | 10/5 | 11 |
+| followers and their diodes | 10/5 | 9 |
+| rail replicas | 9.375/0.5, 7.5/3, 8/1 | 2, 1, 2 |
+| beta multiplier (one, eight, IBIAS copy, sense copy) | 10/2 | 11 |
+| start-up | 1/10; 0.5/30 PMOS | 1; 2 |
+
+The bias draws 55 uA at tt (the bias bench's I(VDD), with the op-amp's bias diode), and the
+whole loop cell 72 uA (the reference bench, the mirror's 12.8 uA and R_R's 3.2 uA included).
+
+### Decoupling
+
+rail_caps is the decoupling of VBM and VBL: 56 and 100 NMOS units of 10/10 um, gate on the
+rail and drain, source and bulk on VSS, in rows of 13 in one p+ ring (180.9 x 172.8 um,
+31,251 um2). It is its own cell, placed by the decoder top beside the switches whose drivers
+draw the charge, so that the loop cell and its extraction do not carry it. The charge is the
+plan's simulated figure: 1.0 pC from VBM when 65 master switch elements turn on and 1.8 pC from
+VBL when 62 leg switch elements do. A dip must stay under the 50 mV that stack_margin keeps on
+every saturated device. VGL needs no decoupling of its own: the ladder's 12,240 um2 of gate is
+on it and no driver swings it.
+
+### Benches and rows
+
+`benches/reference.sp` holds the extracted reference_loop, master_array and master_switches at
+full scale (group 64 to MS, held at 0.85 V; every other group to DUMP at VDD; VBM from the loop
+on the switch gates through the bench's sources). A second copy of R_R as drawn, without
+mismatch (benches/rref.inc), carries V_REF and gives the target current at each corner. A test
+current into RD, between the mirror's input and the replica's drain, breaks the loop for AC:
+both are high-impedance against the mirror's diode, so T = -i(replica) / i(mirror).
+`benches/startup.sp` ramps VDD from 0 to the corner's supply in 10 us from all off and reads
+the last time that VBM, VGL, VBL, VGM or I_REF is 0.1 % or more from its operating point.
+`benches/reference_mc.sp` reads I_REF and the mirror's ratio at one operating point for Monte
+Carlo. `benches/loop_drift.sp` runs the loop at -40, 27 and 125 C at each corner's process,
+resistors and supply and prints the master unit's spread (the replica's current over four).
+`benches/bias.sp` holds the extracted bias and rail_caps with VGM from a master unit at the
+corner's I_REF and the op-amp's bias diode on IBIAS, and draws the drivers' gate charge from
+VBM and VBL in 10 ns.
+
+| row | figure | limit | reason |
+|---|---|---|---|
+| iref_error | \|I(RREF_LO) / (V_REF / R_R) - 1\| | at most 0.1 % | |
+| loop_phase_margin | loop phase margin | at least 60 deg | |
+| iref_supply_change | I_REF from 3.0 to 3.6 V | at most 0.1 % | a third of row 4 |
+| startup | start-up time | at most 100 us | within one 8 kHz frame of 125 us, with margin |
+| iref_mc | sigma of I_REF, 40 samples at tt | at most 0.17 % | three sigma within 0.5 %, as opamp_offset_sigma |
+| mirror_ratio_mc | sigma of the replica's current over 4 I_REF | at most 0.3 % | the mirror's share of row 5, as mirror_mc |
+| loop_fs_drift (stretch) | full-scale spread over -40, 27 and 125 C | at most 1 % | the stretch row fs_temp_drift, on the replica path |
+| rail_dip | deeper dip of VBM and VBL | at most 50 mV | stack_margin's floor on every saturated device |
+| rail_recovery | time until both rails are back within 10 mV | at most 2.5 us | half of row 3's 5 us |
+| bias_supply | largest change of a rail from 3.0 to 3.6 V | at most 30 mV | about 0.03 % of full scale through the unit's 1.07 %/V, a tenth of row 4 |
+
+### Figures per corner (run: `signoff run signoff/decoder.toml --only drc,lvs,pex,spec`, 2026-12-23, this machine, extracted cells)
+
+The loop (benches/reference.sp and benches/startup.sp):
+
+| corner | I_REF uA | iref_error % | loop gain dB | loop UGF kHz | phase margin deg | supply change % | start-up us | VGM V | VBM V | VGL V | VBL V | loop I(VDD) uA |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.1977 | 0.0762 | 76.6 | 246 | 65.4 | 0.00024 | 30.3 | 0.9566 | 1.3772 | 1.7846 | 2.2335 | 72.0 |
+| ss_resbcs_3v0_m40 | 3.5892 | 0.0740 | 77.3 | 296 | 63.7 | 0.00012 | 33.6 | 1.0536 | 1.4770 | 1.8785 | 2.3182 | 79.3 |
+| ss_resbcs_3v0_125 | 3.5756 | 0.0984 | 73.7 | 194 | 71.0 | 0.00083 | 25.8 | 1.0080 | 1.4012 | 1.8210 | 2.2352 | 82.3 |
+| ff_resbcs_3v6_m40 | 3.5892 | 0.0740 | 77.2 | 316 | 61.9 | 0.00007 | 29.7 | 0.9412 | 1.3545 | 1.7743 | 2.2171 | 80.1 |
+| ff_reswcs_3v6_125 | 2.8764 | 0.0837 | 75.0 | 191 | 68.1 | 0.00054 | 26.5 | 0.8447 | 1.2557 | 1.6759 | 2.1214 | 66.6 |
+| sf_resbcs_3v0_125 | 3.5756 | 0.0978 | 73.8 | 199 | 70.4 | 0.00082 | 25.4 | 0.9800 | 1.3702 | 1.7945 | 2.2092 | 82.4 |
+| fs_3v6_m40 | 3.1857 | 0.0684 | 77.7 | 294 | 61.7 | 0.00020 | 33.1 | 0.9493 | 1.3720 | 1.7780 | 2.2390 | 71.1 |
+
+The bias cell with its decoupling (benches/bias.sp) and the loop's drift (benches/loop_drift.sp):
+
+| corner | VBM V | VGL V | VBL V | VBM dip mV | VBL dip mV | VBM back us | VBL back us | levels 3.0 to 3.6 V mV | IBIAS uA | bias I(VDD) uA | full-scale drift % |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.3782 | 1.7866 | 2.2371 | 44.3 | 43.8 | 0.85 | 1.70 | 9.6 | 2.46 | 55.5 | 0.376 |
+| ss_resbcs_3v0_m40 | 1.4776 | 1.8800 | 2.3212 | 45.3 | 45.1 | 0.71 | 1.44 | 9.7 | 2.36 | 61.0 | 0.557 |
+| ss_resbcs_3v0_125 | 1.4015 | 1.8224 | 2.2378 | 46.5 | 45.8 | 0.95 | 1.91 | 9.0 | 3.42 | 63.8 | 0.557 |
+| ff_resbcs_3v6_m40 | 1.3562 | 1.7777 | 2.2226 | 42.2 | 41.9 | 0.70 | 1.41 | 9.8 | 2.51 | 61.8 | 0.557 |
+| ff_reswcs_3v6_125 | 1.2572 | 1.6787 | 2.1259 | 43.5 | 42.6 | 1.09 | 2.15 | 9.7 | 2.76 | 51.7 | 0.534 |
+| sf_resbcs_3v0_125 | 1.3709 | 1.7963 | 2.2123 | 45.7 | 45.0 | 0.95 | 1.90 | 9.2 | 3.42 | 63.8 | 0.557 |
+| fs_3v6_m40 | 1.3731 | 1.7804 | 2.2432 | 43.0 | 42.7 | 0.76 | 1.52 | 9.7 | 2.17 | 54.8 | 0.376 |
+
+iref_error is worst at the hot bcs corners (0.098 %), which leaves little of the 0.1 %. It adds
+the op-amp's systematic offset (X 0.4 to 0.6 mV below V_REF), its finite gain (0.02 % at the
+hot corners by the loop's hand model) and the 132 Ohm of R_R's heads and trunks that Magic's
+resistance extraction puts in series (0.035 %). The loop's rail levels sit 5 to 14 mV below the
+schematic's at tt; the bias cell alone extracts 2 to 7 mV below. The slave path's bench run on
+the bias cell's schematic netlist at tt and the three hot corners (a scratch deck in which the
+ideal levels and replica diodes of benches/slave_stack.inc gave way to the bias cell; not in the
+repository) kept stack margins of 106, 68, 65 and 68 mV (tt, ss_resbcs_3v0_125,
+ff_reswcs_3v6_125, sf_resbcs_3v0_125) and code errors of at most 0.088 step, against 62 mV
+least with the ideal levels. The cold corners of that run had not finished after 20 minutes
+each and were stopped; the decoder's static bench will carry the generator at every corner.
+
+### Monte Carlo
+
+40 fixed-seed samples at tt on the extracted cells, in the same run. The hand figures are
+`python3 -m loris.model loop`: the op-amp's Pelgrom offset over V_REF (1.091 mV, 0.091 %) and
+R_R's own spread from the kit's resistor mismatch terms (sheet, width and length of each
+segment, weighted by its share: 0.099 %, most of it from the rhigh unit), added in quadrature.
+
+| figure | samples' sigma | hand | difference |
+|---|---|---|---|
+| I_REF against V_REF over R_R as drawn (row iref_mc) | 0.141 % | 0.135 % | +5 % |
+| mirror's ratio in the loop (row mirror_ratio_mc) | 0.209 % | 0.202 % (loris/model/mirror.py) | +3 % |
+| op-amp's offset in the loop | 1.23 mV | 1.09 mV | +13 % |
+
+The offset's sigma is from an earlier run of the same 40 samples (2026-12-23, before the supply
+tracks were widened), read from the bench's offset_mv lines. A 60-sample ngspice run of single
+units (res_typ_mismatch) gave 0.258 % for an rppd unit of 1/49.7 um and 1.162 % for the rhigh
+unit, against 0.256 % and 1.168 % by the same hand formula.
+
+### Drawing
+
+| cell | size um | area um2 | devices | wiring (pex) |
+|---|---|---|---|---|
+| rref_array | 61.2 x 55.5 | 3,396 | 28 resistors, 2 dummies | 263 fF ("c") |
+| bias | 261.6 x 107.5 | 28,113 | 51 MOS, 20 dummies, 21 resistors, 2 dummies | "rc" |
+| rail_caps | 180.9 x 172.8 | 31,251 | 156 MOS capacitors, 39 dummies | "c" |
+| reference_loop | 528.4 x 113.8 | 60,139 | the four cells | "rc" |
+
+The bias cell is three blocks side by side: the PMOS rows (mirror, core and pull-ups), the NMOS
+rows (copies, followers, replicas, core, start-up) and the level string. The loop cell's width
+comes from placing four cells of unequal height in one row; its bounding box holds about
+22,000 um2 of empty space. The cells that the decoder will place (master_array, master_switches,
+ladder, reference_loop and rail_caps) draw 185,003 um2 against the area stretch row's
+50,000 um2.
+
+
+### Crossings
+
+`python3 tools/sizing/reference_crossings.py` ran benches/reference.sp, startup.sp and bias.sp
+once on the extracted netlists of the run above, at the six crossings outside the lock at
+VDD = 3.0 V: ss at -40 C and ff at 125 C, each with the three resistor corners (79 s on eight
+cores). Every row holds.
+
+| crossing | iref_error % | phase margin deg | supply change % | start-up us | rail dip mV | rail back us | levels 3.0 to 3.6 V mV |
+|---|---|---|---|---|---|---|---|
+| ss_restyp_3v0_m40 | 0.0682 | 62.65 | 0.00024 | 36.78 | 45.33 | 1.542 | 9.857 |
+| ss_resbcs_3v0_m40 | 0.0740 | 63.74 | 0.00012 | 33.58 | 45.27 | 1.436 | 9.725 |
+| ss_reswcs_3v0_m40 | 0.0635 | 61.61 | 0.00023 | 39.86 | 45.39 | 1.646 | 10.01 |
+| ff_restyp_3v0_125 | 0.0907 | 69.43 | 0.00073 | 26.16 | 43.45 | 2.008 | 9.419 |
+| ff_resbcs_3v0_125 | 0.0986 | 70.29 | 0.00052 | 24.06 | 43.38 | 1.868 | 9.133 |
+| ff_reswcs_3v0_125 | 0.0843 | 68.66 | 0.00054 | 28.01 | 43.52 | 2.147 | 9.72 |
+
+### Times
+
+From the run above (eight cores, signoff's runs sharing them).
+
+| step | time |
+|---|---|
+| pex of the eleven cells | 246 s |
+| benches/reference.sp, one corner | 18 to 23 s |
+| benches/startup.sp, one corner (120 us of transient) | 42 to 48 s |
+| benches/bias.sp, one corner | 11 to 12 s |
+| benches/loop_drift.sp, one corner | 14 to 15 s |
+| benches/reference_mc.sp, one sample | 4 s |
+| spec, every row | 436 s |
+
+The loop's rows add about 800 core-seconds to spec, most of it the start-up transient. A first
+form of the start-up bench ran 200 us and took 165 s a corner.
