@@ -184,19 +184,26 @@ def opamp_sizes(cells=CELLS):
     return Sizes(pair["w"], pair["l"], pair["fingers"], load["w"], load["l"], load["units"])
 
 
+def subckt_values(text, device, names, source):
+    """The numbers given to `names` inside the kit's subcircuit `device`; a missing subcircuit
+    or value fails, naming `source`."""
+    block = re.search(rf"(?ims)^\.subckt\s+{device}\b(.*?)^\.ends", text)
+    if not block:
+        raise TableError(f"{source}: no {device} subcircuit")
+    found = {}
+    for name in names:
+        match = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", block.group(1))
+        if not match:
+            raise TableError(f"{source}: {device} has no {name}")
+        found[name] = float(match.group(1))
+    return found
+
+
 def rppd_capacitance(folder=None):
     """(area F/um2, perimeter F/um, head length um) of the kit's rppd capacitance."""
     folder = folder or drift.models_dir()
     text = files.read_text(os.path.join(folder, drift.MODEL_FILE), TableError)
-    block = re.search(r"(?ims)^\.subckt\s+rppd\b(.*?)^\.ends", text)
-    if not block:
-        raise TableError(f"{drift.MODEL_FILE}: no rppd subcircuit")
-    found = {}
-    for name in ("cax", "cpx", "lhead"):
-        match = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", block.group(1))
-        if not match:
-            raise TableError(f"{drift.MODEL_FILE}: rppd has no {name}")
-        found[name] = float(match.group(1))
+    found = subckt_values(text, "rppd", ("cax", "cpx", "lhead"), drift.MODEL_FILE)
     # cax and cpx are given per um2 and per um, lhead in m
     return found["cax"], found["cpx"], found["lhead"] * 1e6
 
@@ -274,15 +281,7 @@ def resistor_sigma_pct(device, w, l, folder=None, text=None):
     if text is None:
         folder = folder or drift.models_dir()
         text = files.read_text(os.path.join(folder, MISMATCH_FILE), TableError)
-    block = re.search(rf"(?ims)^\.subckt\s+{device}\b(.*?)^\.ends", text)
-    if not block:
-        raise TableError(f"{MISMATCH_FILE}: no {device} subcircuit")
-    found = {}
-    for name in ("smm_rsh", "smm_w", "smm_l"):
-        match = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", block.group(1))
-        if not match:
-            raise TableError(f"{MISMATCH_FILE}: {device} has no {name}")
-        found[name] = float(match.group(1))
+    found = subckt_values(text, device, ("smm_rsh", "smm_w", "smm_l"), MISMATCH_FILE)
     sheet = found["smm_rsh"] / math.sqrt(w * l)
     width = 100 * found["smm_w"] / (w * math.sqrt(l))
     length = 100 * found["smm_l"] / (l * math.sqrt(w))
