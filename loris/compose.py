@@ -189,8 +189,6 @@ class Compose:
             placed.append((instance, cell, mapping, dx, dy, box.moved(dx, dy)))
         self.placement = {instance: (dx, dy) for instance, _, _, dx, dy, _ in placed}
 
-        self._wide_edges = set()
-
         # connection points from the subcells' own labels
         points = {}
         for instance, cell, mapping, dx, dy, _ in placed:
@@ -213,16 +211,17 @@ class Compose:
         y_edge = pdk.snap(max(box.top for *_, box in placed) + TRACK_RISE - WIDTH / 2)
         routed = [net for net in self.nets() if len(points[net]) > 1 or net in self.top_ports]
         label_at = {}
+        below = None    # whether the track below is a supply's
         for net in routed:
             supply = net in self.supplies
             width = SUPPLY_WIDTH if supply else WIDTH
-            space = SUPPLY_SPACE if supply or y_edge in self._wide_edges else pdk.RULES["Mn.b"]
-            if not label_at:
+            if below is None:
                 space = 0.0
+            else:
+                space = SUPPLY_SPACE if supply or below else pdk.RULES["Mn.b"]
             y_track = pdk.snap(y_edge + space + width / 2)
             y_edge = pdk.snap(y_track + width / 2)
-            if supply:
-                self._wide_edges.add(y_edge)
+            below = supply
             xs = sorted({point[0] for point in points[net]})
             for x, y, metal, instance, cell, dx, dy in points[net]:
                 self._riser(canvas, layout, cell, net, metal, x, y, dx, dy, y_track, supply)
