@@ -1,7 +1,9 @@
 # loris: build the decoder's views into build/, check them, test, sign off.
-CELLS := master_array mirror_cascode mirror_wilson master_switches ladder diffpair opamp rref_array bias rail_caps reference_loop
+CELLS := master_array mirror_cascode mirror_wilson master_switches ladder diffpair opamp rref_array bias rail_caps reference_loop logic
 # loris.checks holds the unit arrays' invariants (the pair is one), so only these are checked
 ARRAYS := master_array diffpair
+# logic cells: every routed net one labelled piece, no metal over a gate
+LOGIC := logic
 GDS := $(CELLS:%=build/gds/%.gds)
 SRC := $(wildcard loris/*.py)
 
@@ -28,6 +30,9 @@ build/gds/%.gds build/spice/%.spice build/gds/%.json: cells/%.py $(SRC) | $(PYTH
 check: $(GDS)
 	@for c in $(ARRAYS); do \
 	  $(PYTHON) -m loris.checks build/gds/$$c.gds --intent build/gds/$$c.json || exit 1; \
+	done
+	@for c in $(LOGIC); do \
+	  $(PYTHON) -m loris.checks build/gds/$$c.gds --intent build/gds/$$c.json --only connected --only gates || exit 1; \
 	done
 
 test: all

@@ -20,10 +20,12 @@ xib4 IBD IBD VDD VDD sg13_hv_pmos w=10u l=5u ng=1 m=1
 xbias VGM IBIAS VBM VGL VBL VDD VSS bias
 xcaps VBM VBL VSS rail_caps
 
-* gate charge of 65 master switch elements (1.0 pC) and 62 leg switch elements (1.8 pC),
+* the switch drivers' charge as the logic bench draws it at its worst corner (ff_reswcs_3v6_125),
+* switch gates and drivers together: 1.4 pC from VBM (code 111 to 112) and 2.9 pC from VBL
+* (16 to 15),
 * drawn in 10 ns at 1 us
-iqm VBM 0 pulse(0 100u 1u 1n 1n 10n 1)
-iql VBL 0 pulse(0 180u 1u 1n 1n 10n 1)
+iqm VBM 0 pulse(0 140u 1u 1n 1n 10n 1)
+iql VBL 0 pulse(0 290u 1u 1n 1n 10n 1)
 
 .option klu gshunt=1e-12 reltol=1e-5
 

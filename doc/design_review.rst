@@ -332,3 +332,53 @@ Found in this project's runs
      - Supplies run on 2 um tracks with 1 um risers and two vias at each step.
      - Extracted reference_loop at tt (``signoff sim``): VBM, VGL and VBL within 5, 9 and 14 mV of
        the schematic (1.3772, 1.7846 and 2.2335 V against 1.3818, 1.7936 and 2.2470 V).
+   * - P15
+     - The first make-before-break sizes (driver PMOS 4 um, delay inverters 0.5/4 um) left 0.4 ns
+       between the delay pair (13.4 ns) and the GM64 gate's rise to 90 % of VBM (13.0 ns) at ss and
+       -40 C, schematic, before any wiring was added.
+     - high
+     - Driver PMOS 6 um, delay inverters 0.3/6 um: the delay is 3.4 to 5.4 times the rise over
+       process and temperature.
+     - ``python3 tools/sizing/driver_race.py``; row ``make_before_break`` at the seven corners on the
+       extracted cell; the switch-level test of all 65,536 code pairs in ``tests/test_gates.py``.
+   * - P16
+     - The drivers draw more charge from the rails than the gate charge alone: 1.37 pC from VBM and
+       2.90 pC from VBL at ff_reswcs_3v6_125 (logic bench, extracted), against the 1.0 and 1.8 pC
+       that the bias bench injected. With the measured charge the rails dip 59 to 74 mV (limit 50)
+       and VBL recovers in 2.83 us at ff_reswcs_3v6_125 (limit 2.5).
+     - high
+     - None yet. The bias bench injects the measured charge, so rows ``rail_dip`` and
+       ``rail_recovery`` stand in signoff/pending until the decoupling and the rail followers are
+       resized (decoupling and the rails' drive together).
+     - Row ``logic``'s printed vbm_charge_pc and vbl_charge_pc at the seven corners; rows
+       ``rail_dip`` and ``rail_recovery`` (pending).
+   * - P17
+     - pSD covered the p diffusion by 0.18 um across the gates, so the kit's deck reported pSD.i and
+       pSD.i1 at all 374 PMOS gate edges of the first logic GDS.
+     - low
+     - pSD extends 0.4 um past the p diffusion across the gates, and the tie sits 0.6 um from the
+       transistors' diffusion so that pSD stays clear of the ntap.
+     - drc of cell ``logic`` in ``signoff run``.
+   * - P18
+     - On the rc extraction of the logic cell the transient stops with "timestep too small" at
+       edges (supply mesh pieces of 0.05 Ohm on femtofarads), at tt and ss_resbcs_3v0_m40 even with
+       2 ns steps.
+     - medium
+     - The logic cell is extracted with capacitance only. The rc extraction sums to 16.5 Ohm on a
+       switch gate line and 1.1 kOhm on the longest bit line, against drivers of several kOhm.
+     - The logic bench at the seven corners on the "c" extraction; the resistance sums were read
+       from the rc netlist of the same layout.
+   * - P19
+     - ``gates.transistors`` raised a bare KeyError for an unknown gate kind when called on its
+       own (GateRow refused it properly).
+     - low
+     - ``transistors`` checks the kind first.
+     - ``tests/test_gates.py::test_gate_refuses_unknown_kind``.
+   * - P20
+     - Some offsets of the logic cell's upper row give cyclic vertical constraints in the channel,
+       which no dogleg at a pin can break.
+     - low
+     - The router refuses a cycle and names its nets and columns; the cell uses an offset that
+       routes (50 columns).
+     - ``tests/test_router.py::test_cyclic_vertical_constraint_refused``,
+       ``tests/test_logic.py::test_cyclic_channel_names_the_nets``.

@@ -4,11 +4,12 @@ import importlib.util
 import os
 import sys
 
-from . import array, bias, compose, diffpair, ladder, mirrors, opamp, resistors, switches
+from . import array, bias, compose, diffpair, ladder, logic, mirrors, opamp, resistors, switches
 
 GENERATORS = {"array": array.build, "mirrors": mirrors.build, "switches": switches.build,
               "ladder": ladder.build, "diffpair": diffpair.build, "opamp": opamp.build,
-              "resistors": resistors.build, "bias": bias.build, "rail_caps": bias.build_caps, "compose": compose.build}
+              "resistors": resistors.build, "bias": bias.build, "rail_caps": bias.build_caps, "compose": compose.build,
+              "logic": logic.build}
 
 
 def load_cell(name, root="."):

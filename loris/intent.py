@@ -4,6 +4,9 @@ import json
 import os
 
 KEYS = ("cell", "grid", "groups", "gate_net", "dummy_net", "nets", "rings")
+# a logic cell: rows of gates, whose every routed net is listed
+LOGIC = "logic"
+LOGIC_KEYS = ("kind", "cell", "grid", "nets")
 # optional: each group's own gate net, and the net of the groups' other diffusion where it is
 # not the dummy net (a differential pair's tail)
 OPTIONAL = ("gate_nets", "source_net")
@@ -41,6 +44,11 @@ def unit_array(cell, grid, groups, gate_net, dummy_net, nets, rings, gate_nets=N
     return intent
 
 
+def logic_cell(cell, grid, nets):
+    """A logic cell's intent: its nets, each labelled once on one connected piece."""
+    return {"kind": LOGIC, "cell": cell, "grid": grid, "nets": sorted(nets)}
+
+
 def read(intent):
     """An intent dict, or the path of an intent file, checked against KEYS and OPTIONAL."""
     if isinstance(intent, (str, os.PathLike)):
@@ -53,16 +61,17 @@ def read(intent):
             raise IntentError(f"intent file {os.fspath(intent)} unreadable: {error}")
     if not isinstance(intent, dict):
         raise IntentError("intent is not a JSON object")
+    kind = intent.get("kind")
+    if kind is not None and kind != LOGIC:
+        raise IntentError(f"intent kind {kind!r} is unknown (a unit array has none, a logic cell {LOGIC!r})")
+    if kind == LOGIC:
+        return _read_logic(intent)
     missing = [key for key in KEYS if key not in intent]
     if missing:
         raise IntentError(f"intent lacks {', '.join(missing)}")
     if not isinstance(intent["groups"], dict) or not isinstance(intent["nets"], list):
         raise IntentError("intent 'groups' must be an object and 'nets' a list")
-    try:
-        if float(intent["grid"]) <= 0:
-            raise ValueError
-    except (TypeError, ValueError):
-        raise IntentError(f"intent grid {intent['grid']!r} is not a positive length")
+    _check_grid(intent)
     _read_optional(intent)
     return intent
 
@@ -81,3 +90,22 @@ def _read_optional(intent):
             raise IntentError(f"intent gives no gate net for {', '.join(ungated)}")
     if "source_net" in intent and not isinstance(intent["source_net"], str):
         raise IntentError(f"intent source_net {intent['source_net']!r} is not a net name")
+
+
+def _read_logic(intent):
+    missing = [key for key in LOGIC_KEYS if key not in intent]
+    if missing:
+        raise IntentError(f"logic intent lacks {', '.join(missing)}")
+    nets = intent["nets"]
+    if not isinstance(nets, list) or not nets or not all(isinstance(net, str) and net for net in nets):
+        raise IntentError("logic intent 'nets' must be a non-empty list of net names")
+    _check_grid(intent)
+    return intent
+
+
+def _check_grid(intent):
+    try:
+        if float(intent["grid"]) <= 0:
+            raise ValueError
+    except (TypeError, ValueError):
+        raise IntentError(f"intent grid {intent['grid']!r} is not a positive length")

@@ -12,12 +12,13 @@ TRUNK_SPACE = 1.2    # ring to the nearest trunk
 PIN_RISE = 1.0       # trunk end above the ring
 
 
-def subcircuit(name, ports, units, model, bulk):
-    """SPICE subcircuit of one-finger units, each a dict with name, d, g, s, w and l."""
+def subcircuit(name, ports, units, model=None, bulk=None):
+    """SPICE subcircuit of one-finger units, each a dict with name, d, g, s, w and l, and its
+    own b and model where the call gives none."""
     lines = [f".subckt {name} " + " ".join(ports)]
     for unit in units:
-        lines.append(f"X{unit['name']} {unit['d']} {unit['g']} {unit['s']} {bulk} {model} "
-                     f"w={unit['w']:g}u l={unit['l']:g}u ng=1 m=1")
+        lines.append(f"X{unit['name']} {unit['d']} {unit['g']} {unit['s']} {bulk or unit['b']} "
+                     f"{model or unit['model']} w={unit['w']:g}u l={unit['l']:g}u ng=1 m=1")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from . import CHECKS, InputError, extraction
+from . import CHECKS, LOGIC_CHECKS, InputError, extraction
 
 
 def main(argv=None):
@@ -23,6 +23,10 @@ def main(argv=None):
     failed = False
     for name, check in CHECKS.items():
         if args.only and name not in args.only:
+            continue
+        if extracted.intent.get("kind") == "logic" and name not in LOGIC_CHECKS:
+            print(f"{name} FAIL the intent is a logic cell's, which has no unit groups")
+            failed = True
             continue
         result = check(extracted)
         print(result.line())

@@ -318,6 +318,17 @@ def check_connected(layout_or_path, intent=None):
     if not extracted.units:
         problems.append(f"no unit gates in cell {extracted.top.name}")
 
+    # a logic cell: every gate's poly reaches a listed net
+    if extracted.intent.get("kind") == "logic":
+        for unit in extracted.units:
+            if not extracted.listed_names(unit.gate_net):
+                problems.append(f"{_where(extracted, unit)} gate on {extracted.net_text(unit.gate_net)}, "
+                                f"no listed net")
+        if problems:
+            return _fail(name, problems)
+        return Result(name, True, f"{len(listed)} listed nets each one piece, no short, "
+                                  f"{len(extracted.units)} gates on listed nets")
+
     # units in their roles
     dummy = extracted.intent["dummy_net"]
     gate_nets = extracted.intent.get("gate_nets", {})
@@ -380,6 +391,9 @@ CHECKS = {
     "connected": check_connected,
     "gates": check_gates,
 }
+
+# the checks that read a logic cell's intent
+LOGIC_CHECKS = ("connected", "gates")
 
 
 def run_all(layout_or_path, intent=None):

@@ -67,6 +67,12 @@ def run(deck_path, cells, names, benches, crossings, folder, note=None):
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(crossings)) as pool:
         outputs = list(pool.map(lambda c: spice.run(c[0], deck(deck_path, cells, c, models), folder),
                                 crossings))
+    table(crossings, outputs, names, limits, note)
+
+
+def table(crossings, outputs, names, limits, note=None):
+    """Print `names` (and `note` of each output) a crossing a line, each figure against its
+    limit where it has one; exit non-zero on a miss or a missing figure."""
     extra = " least margin at |" if note else ""
     print("| crossing | " + " | ".join(names) + " |" + extra)
     print("|---|" + "---|" * (len(names) + (1 if note else 0)))
@@ -79,7 +85,7 @@ def run(deck_path, cells, names, benches, crossings, folder, note=None):
             continue
         cells_text = []
         for name in names:
-            mark = "" if holds(limits[name], found[name]) else " (miss)"
+            mark = "" if name not in limits or holds(limits[name], found[name]) else " (miss)"
             if mark:
                 failed.append(f"{crossing[0]}: {name}")
             cells_text.append(f"{found[name]:.4g}{mark}")

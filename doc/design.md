@@ -1001,10 +1001,12 @@ whole loop cell 72 uA (the reference bench, the mirror's 12.8 uA and R_R's 3.2 u
 rail_caps is the decoupling of VBM and VBL: 56 and 100 NMOS units of 10/10 um, gate on the
 rail and drain, source and bulk on VSS, in rows of 13 in one p+ ring (180.9 x 172.8 um,
 31,251 um2). It is its own cell, placed by the decoder top beside the switches whose drivers
-draw the charge, so that the loop cell and its extraction do not carry it. The charge is the
-plan's simulated figure: 1.0 pC from VBM when 65 master switch elements turn on and 1.8 pC from
-VBL when 62 leg switch elements do. A dip must stay under the 50 mV that stack_margin keeps on
-every saturated device. VGL needs no decoupling of its own: the ladder's 12,240 um2 of gate is
+draw the charge, so that the loop cell and its extraction do not carry it. The capacitors were
+sized for the plan's simulated gate charge: 1.0 pC from VBM when 65 master switch elements turn
+on and 1.8 pC from VBL when 62 leg switch elements do. The logic bench measures more, 1.37 and
+2.90 pC at worst (ff_reswcs_3v6_125, switch gates and drivers together), and the bias bench now
+injects 1.4 and 2.9 pC. A dip must stay under the 50 mV that stack_margin keeps on every
+saturated device, and with the measured charge it does not (the table below the figures). VGL needs no decoupling of its own: the ladder's 12,240 um2 of gate is
 on it and no driver swings it.
 
 ### Benches and rows
@@ -1062,6 +1064,26 @@ The bias cell with its decoupling (benches/bias.sp) and the loop's drift (benche
 | ff_reswcs_3v6_125 | 1.2572 | 1.6787 | 2.1259 | 43.5 | 42.6 | 1.09 | 2.15 | 9.7 | 2.76 | 51.7 | 0.534 |
 | sf_resbcs_3v0_125 | 1.3709 | 1.7963 | 2.2123 | 45.7 | 45.0 | 0.95 | 1.90 | 9.2 | 3.42 | 63.8 | 0.557 |
 | fs_3v6_m40 | 1.3731 | 1.7804 | 2.2432 | 43.0 | 42.7 | 0.76 | 1.52 | 9.7 | 2.17 | 54.8 | 0.376 |
+
+The dips and recoveries in this table are from the first estimate's charge. With the logic
+bench's charge (run: `signoff sim signoff/decoder.toml bias --corner CORNER --out ...`, each
+corner once, 2026-12-23, this machine, extracted cells) both rows miss, and they stand in
+signoff/pending until the decoupling and the rail followers are resized:
+
+| corner | VBM dip mV | VBL dip mV | VBM back us | VBL back us |
+|---|---|---|---|---|
+| tt | 62.0 | 70.6 | 1.03 | 2.23 |
+| ss_resbcs_3v0_m40 | 63.4 | 72.7 | 0.86 | 1.87 |
+| ss_resbcs_3v0_125 | 65.1 | 73.8 | 1.15 | 2.49 |
+| ff_resbcs_3v6_m40 | 59.1 | 67.6 | 0.85 | 1.85 |
+| ff_reswcs_3v6_125 | 60.9 | 68.7 | 1.33 | 2.83 |
+| sf_resbcs_3v0_125 | 64.0 | 72.5 | 1.15 | 2.48 |
+| fs_3v6_m40 | 60.3 | 68.9 | 0.92 | 2.00 |
+
+The dip scales with the charge, as Q over the rail's capacitance (44 mV at 1.8 pC, 71 mV at
+2.9 pC on VBL at tt). More capacitance alone lowers the dip but lengthens the recovery, whose
+time constant is the capacitance over the transconductance that drives the rail (the replica
+diode on its follower), so both must grow.
 
 iref_error is worst at the hot bcs corners (0.098 %), which leaves little of the 0.1 %. It adds
 the op-amp's systematic offset (X 0.4 to 0.6 mV below V_REF), its finite gain (0.02 % at the
@@ -1142,3 +1164,198 @@ From the run above (eight cores, signoff's runs sharing them).
 
 The loop's rows add about 800 core-seconds to spec, most of it the start-up transient. A first
 form of the start-up bench ran 200 us and took 165 s a corner.
+
+## logic: the command logic and the switch drivers
+
+### Circuit
+
+The cell takes the natural bits B1..B8 at VDD levels and drives the 37 switch gates of
+master_switches and ladder. Each switch gate swings between VSS (off) and its bias rail (on),
+VBM for the master pairs and VBL for the leg triples. Table 1 is decoded in static CMOS hv
+gates: A to F by NOR3 of B2..B4 and their complements, G by NOR2 of B2 and B3, eta by NAND3
+of the complements, and the leg selects by NAND2 of a leg's bit with B1 or its complement.
+
+| output | on when |
+|---|---|
+| GMk (k = 1, 2, 4, ..., 64) | the segment's weight W(L) is k (select G, F, E, D, C, B, A) |
+| GDk | GMk is off |
+| G16P, G16N, G16D | eta and B1, eta and not B1, not eta |
+| G8x, G4x, G2x, G1x | as leg 16, with B5, B6, B7, B8 in place of eta |
+| GHP, GHN | B1, not B1 (leg 1/2 is always on) |
+| GHD | never |
+
+The termination leg goes to DUMP inside the ladder through no switch, so it needs no driver.
+GHD is held at VSS by an inverter whose input is tied to VDD, so that the ladder keeps its
+dump switch for leg 1/2 as drawn.
+
+The drivers make before they break. Every bit is also delayed through two long inverters
+(D1..D8), and a second copy of the decoder works on the delayed bits. Each switch gate is
+driven by a NAND2 whose PMOS source and NWell sit on the bias rail. Its inputs are the
+active-low select decoded now and the one decoded from the delayed bits, so a gate is on
+while its path is selected now or was selected one delay ago. In a transition the on-going
+gate starts to rise at once, and the off-going gate falls only after the delayed copy has
+changed. The delay must exceed the time that the slowest loaded gate (GM64, 64 master switch
+elements from VBM) takes to reach 90 % of its rail. `python3 tools/sizing/driver_race.py`
+runs one master driver with the GM64 load against the two delay inverters with 40 and 80 fF
+of wiring (schematic, ideal VBM of 1.33 V):
+
+| process | temp C | VDD V | GM64 rise to 90 % ns | delay pair ns | ratio |
+|---|---|---|---|---|---|
+| tt | 27 | 3.3 | 7.6 | 31.6 | 4.17 |
+| ss | -40 | 3 | 9.0 | 30.4 | 3.38 |
+| ss | 125 | 3 | 9.4 | 50.5 | 5.38 |
+| ff | -40 | 3.6 | 6.0 | 21.3 | 3.55 |
+| ff | 125 | 3.6 | 7.2 | 35.9 | 4.96 |
+| sf | 27 | 3.3 | 6.8 | 31.5 | 4.62 |
+| fs | 27 | 3.3 | 8.5 | 31.8 | 3.76 |
+
+With 4 um of driver PMOS and 0.5/4 um delay inverters (the first sizes tried) the margin was
+0.4 ns at ss and -40 C, so the PMOS went to 6 um and the delay inverters to 0.3/6 um.
+
+The drivers draw their charge from the bias rails. Over the transitions of the logic bench
+the worst is 1.37 pC from VBM (code 111 to 112) and 2.90 pC from VBL (16 to 15), both at
+ff_reswcs_3v6_125, switch gates and drivers together. The gate charge alone is 62 leg switch
+elements of 29.3 fC at tt (section 1.6 of the plan), 1.82 pC, against the bench's 2.28 pC at
+tt. The rest is the drivers' own capacitance and the current that flows through a NAND2 while
+its input crosses the middle. The static draw of the cell is a few nanoamperes from each rail.
+The bias bench now injects 1.4 pC on VBM and 2.9 pC on VBL in 10 ns, and with that charge
+the rails miss rail_dip and, at one corner, rail_recovery (see the bias section and
+signoff/pending).
+
+### Gate library
+
+loris/gates.py draws INV, NAND2, NAND3, NOR2 and NOR3 of sg13_hv_nmos and sg13_hv_pmos in
+rows and writes each gate's netlist from the same description. No kit standard cell is used.
+The cell uses three sizes. Drive is one device of a network at full gate swing with the
+output at half its swing, at tt and 27 C (`python3 tools/sizing/gate_drive.py`).
+
+| gates | NMOS W/L um | PMOS W/L um | supply | pull-down uA | pull-up uA |
+|---|---|---|---|---|---|
+| logic gates | 1/0.45 | 2/0.45 | VDD (3.3 V) | 490 | 367 |
+| delay inverters | 0.3/6 | 0.6/6 | VDD (3.3 V) | 16 | 9 |
+| master drivers | 4/0.45 | 6/0.45 | VBM (1.33 V) | 1428 | 107 |
+| leg drivers | 4/0.45 | 6/0.45 | VBL (2.13 V) | 1798 | 416 |
+
+| gate | NMOS network | PMOS network | used for |
+|---|---|---|---|
+| INV | one device | one device | bit complements, A..G complements, delays |
+| NAND2 | two in series | two in parallel | leg selects, every switch driver |
+| NAND3 | three in series | three in parallel | eta |
+| NOR2 | two in parallel | two in series | G |
+| NOR3 | three in parallel | three in series | A..F |
+
+`tests/test_gates.py` evaluates each gate's netlist and the whole cell's at switch level: every
+gate's truth table, Table 1's eight functions on both decoder copies, the 37 switch gates for
+all 256 codes against a table written from the specification, and make-before-break for all
+65,536 pairs of codes with the bits at the new code and the delayed bits still at the old one.
+
+### Drawing
+
+A row is drawn like a standard-cell row with vertical poly. Diffusion columns sit on a
+1.1 um pitch with a gate between each pair, and a long channel spreads them (a 6 um delay
+inverter takes six pitches). Gates are one empty column apart and share the row's rails: VSS
+with a ptap strip along the n side, and a p rail with an ntap strip for each supply segment.
+Each segment has its own NWell, and wells of different supplies are four columns apart
+(NW.b1). The gate contacts sit in the 1.8 um gap between the n and p diffusions, pSD covers
+the p diffusion by 0.4 um across the gates (pSD.i1), and every input and output leaves on a
+Metal2 stub at a diffusion column, never over a gate. ThickGateOx covers the whole cell.
+
+The upper row faces down and holds both decoder copies, each function above the drivers that
+it feeds. The lower row faces up and holds the delay inverters on VDD, the master drivers on
+VBM and the leg drivers on VBL. The switch gates leave at the lower edge on Metal2, the bits
+enter the channel at its left end on Metal3, and VDD and VSS are joined by Metal1 straps at
+the left. The cell is 244 x 46 um (11,268 um2), and its channel holds 39 tracks. A first
+placement, with the drivers at the right end and the decoders at the left, needed 74 tracks
+and 14,334 um2. The tie strips run the full length of every row, so every device lies well
+inside the 20 um of the kit's latch-up rules (the kit's layout rules, section 7.2
+"Latch-up"), which `tests/test_gates.py` measures on the built GDS.
+
+`make check` runs `connected` and `gates` on the cell with an intent of kind logic: every
+routed net, port and supply is one labelled piece, no piece carries two names, every gate's
+poly reaches a listed net, and no contact, via or metal lies over a gate (374 gates, 118
+nets). `tests/test_logic.py` plants a deleted via, a Metal3 bridge between two tracks and a
+Metal1 box over a gate, and each fails.
+
+### Channel router
+
+loris/router.py routes the channel between two facing rows on two metals: horizontal runs on
+Metal3 at a 0.6 um track pitch, vertical branches on Metal2 at the pin columns, and a Via2
+where a branch meets a run of its own net. Each net is cut at every one of its pin columns
+into subnets (Deutsch's restricted doglegs), so a net can change track at a pin. A vertical
+constraint graph orders the subnets at every column where the top and bottom pins belong to
+different nets. The tracks are filled from the top by the left-edge rule: on each track the
+subnets are taken in order of their left ends, and one is placed when every subnet that must
+lie above it is placed and it clears the last run on the track by the Metal3 spacing and the
+via pads. A cycle in the constraint graph is refused with the nets and columns that close it,
+because a dogleg at a pin cannot break every cycle. Some offsets of the upper row against
+the lower one give such cycles; the cell uses an offset of 50 columns, which routes. The
+first form of the router, left-edge tracks below a row of units, still serves the unit
+arrays, the ladder, the mirrors and the resistor strings, and their GDS is unchanged.
+
+### Bench and rows
+
+benches/logic.sp loads every switch gate line with kit NMOS of the switches' sizes and count
+(9.375/0.5 um per master unit, 8/1 um per leg element, channels held at 0.56 and 1.24 V), and
+feeds VBM and VBL from ideal sources at 1.33 and 2.13 V. A DC sweep walks the 256 codes in
+Gray order, ramping the one bit that changes between neighbours, and gives the truth table and
+levels. A transient then steps every 400 ns (2 ns edges) through 0, 128, 0, every segment
+boundary up and down for both signs, and the sign flips at full scale: 48 steps, among them the
+32 transitions that the post-processing requires.
+benches/logic_table.py reads both wrdata files and prints the figures. The transient runs with
+steps of at most 2 ns, because with longer steps ngspice stopped at some edges with "timestep
+too small". The cell is extracted with capacitance only. Its rc extraction sums to 16.5 Ohm of
+wiring on a switch gate line and 1.1 kOhm on the longest bit line (B1), against drivers of
+several kOhm, and its supply mesh, pieces of 0.05 Ohm on femtofarads, stopped the transient at
+tt and ss_resbcs_3v0_m40 even with 2 ns steps.
+
+| row | figure | limit |
+|---|---|---|
+| logic_truth_table | switch gates on the wrong side of half their rail, all codes | 0 |
+| driver_levels | largest distance of a gate from VSS or its rail | at most 10 mV |
+| logic_delay | input edge to the last gate settled within 10 mV | at most 200 ns |
+| make_before_break | least time from the on-going gate passing 90 % of its rail to the off-going gate falling below 90 % | at least 0 |
+
+`tests/test_logic_bench.py` runs the post-processing on synthetic files: one gate wrong, a
+level 0.5 mV either side of 10 mV, overlaps and delays either side of their limits, picks in
+both orders, a triangle of current whose charge is checked by hand, and missing, truncated or
+garbled files, which must fail.
+
+### Figures per corner (run: `signoff run signoff/decoder.toml`, 2026-12-23, this machine, extracted cell)
+
+| corner | truth errors | level error mV | delay ns | overlap ns | VBM charge pC | VBL charge pC | VBM peak mA | VBL peak mA |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.1e-05 | 36.3 | 11.0 | 1.22 | 2.28 | 0.21 | 1.89 |
+| ss_resbcs_3v0_m40 | 0 | 3.2e-06 | 35.1 | 9.2 | 1.15 | 1.95 | 0.17 | 1.83 |
+| ss_resbcs_3v0_125 | 0 | 5.9e-05 | 57.6 | 18.5 | 1.22 | 2.56 | 0.18 | 1.38 |
+| ff_resbcs_3v6_m40 | 0 | 2.3e-06 | 25.1 | 7.0 | 1.26 | 2.24 | 0.27 | 2.48 |
+| ff_reswcs_3v6_125 | 0 | 1.2e-04 | 41.3 | 12.2 | 1.37 | 2.90 | 0.26 | 1.83 |
+| sf_resbcs_3v0_125 | 0 | 2.0e-04 | 53.7 | 17.7 | 1.25 | 2.90 | 0.24 | 1.68 |
+| fs_3v6_m40 | 0 | 3.0e-06 | 26.6 | 5.6 | 1.22 | 2.02 | 0.19 | 2.00 |
+
+Every gate reaches its level within a fraction of a microvolt at DC, because static CMOS
+draws no current at rest. The delay is worst at the sign flip from 127 to 255, where G16N
+settles last (57.6 ns at ss_resbcs_3v0_125), and the least overlap is 5.6 ns (fs_3v6_m40, from
+48 to 47, G2N on before G2D off). At 5 of the 7 corners the least overlap is at that
+transition; at the other two it is GM64 turning on before GD64 turns off, from 111 to 127.
+
+### Crossings
+
+`python3 tools/sizing/logic_crossings.py` runs the bench once on the extracted cell of the sign-off
+run above, outside CI, at the crossings that the specification's ranges allow (slow and cold,
+fast and hot, both at 3.0 V; run 2026-12-23, this machine). Both hold every row:
+
+| crossing | truth_errors | level_error_mv | delay_ns | overlap_ns | vbm_charge_pc | vbl_charge_pc |
+|---|---|---|---|---|---|---|
+| ss_restyp_3v0_m40 | 0 | 2.241e-06 | 35.05 | 9.245 | 1.154 | 1.947 |
+| ff_restyp_3v0_125 | 0 | 0.0006244 | 50.36 | 16.1 | 1.377 | 3.505 |
+
+The fast and hot crossing draws 3.5 pC from VBL, more than the 2.9 pC of the locked corners that
+the bias bench injects. Slower input edges at 3.0 V lengthen the current through each NAND2
+while it switches, which is the likely cause, though no run has separated it. The rails'
+redesign must take the larger figure.
+
+### Times
+
+The logic bench takes about 3 minutes a corner on one thread (DC sweep of 511 points, then
+19.6 us of transient at steps of at most 2 ns), so it adds about 21 core-minutes to spec. The
+cell's extraction (capacitance only) takes 2 s.
