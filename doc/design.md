@@ -1169,7 +1169,7 @@ form of the start-up bench ran 200 us and took 165 s a corner.
 
 ### Circuit
 
-The cell takes the natural bits B1..B8 at VDD levels and drives the 37 switch gates of
+The cell takes the natural bits B1..B8 at VDD levels and drives the 32 switch gate lines of
 master_switches and ladder. Each switch gate swings between VSS (off) and its bias rail (on),
 VBM for the master pairs and VBL for the leg triples. Table 1 is decoded in static CMOS hv
 gates: A to F by NOR3 of B2..B4 and their complements, G by NOR2 of B2 and B3, eta by NAND3
@@ -1217,7 +1217,11 @@ the worst is 1.37 pC from VBM (code 111 to 112) and 2.90 pC from VBL (16 to 15),
 ff_reswcs_3v6_125, switch gates and drivers together. The gate charge alone is 62 leg switch
 elements of 29.3 fC at tt (section 1.6 of the plan), 1.82 pC, against the bench's 2.28 pC at
 tt. The rest is the drivers' own capacitance and the current that flows through a NAND2 while
-its input crosses the middle. The static draw of the cell is a few nanoamperes from each rail.
+its input crosses the middle. The static draw of the cell is a few nanoamperes from each rail. Most of the charge comes in
+the first 10 ns of a transition (1.68 of 2.28 pC from VBL at tt, 1.84 of 2.90 pC at
+ff_reswcs_3v6_125, in runs of the same bench outside the sign-off run), and the rest when the
+delayed copy switches some 20 to 60 ns later, well inside the rails' recovery of about a
+microsecond, so the bias bench draws all of it in 10 ns.
 The bias bench now injects 1.4 pC on VBM and 2.9 pC on VBL in 10 ns, and with that charge
 the rails miss rail_dip and, at one corner, rail_recovery (see the bias section and
 signoff/pending).
@@ -1245,7 +1249,7 @@ output at half its swing, at tt and 27 C (`python3 tools/sizing/gate_drive.py`).
 | NOR3 | three in parallel | three in series | A..F |
 
 `tests/test_gates.py` evaluates each gate's netlist and the whole cell's at switch level: every
-gate's truth table, Table 1's eight functions on both decoder copies, the 37 switch gates for
+gate's truth table, Table 1's eight functions on both decoder copies, the 32 switch gate lines for
 all 256 codes against a table written from the specification, and make-before-break for all
 65,536 pairs of codes with the bits at the new code and the delayed bits still at the old one.
 
