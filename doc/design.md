@@ -1184,8 +1184,8 @@ of the complements, and the leg selects by NAND2 of a leg's bit with B1 or its c
 | GHP, GHN | B1, not B1 (leg 1/2 is always on) |
 | GHD | never |
 
-The termination leg goes to DUMP inside the ladder through no switch, so it needs no driver.
-GHD is held at VSS by an inverter whose input is tied to VDD, so that the ladder keeps its
+The termination leg goes to DUMP through one switch element whose gate sits on VBL inside the
+ladder, so it needs no driver. GHD is held at VSS by an inverter whose input is tied to VDD, so that the ladder keeps its
 dump switch for leg 1/2 as drawn.
 
 The drivers make before they break. Every bit is also delayed through two long inverters
@@ -1215,16 +1215,16 @@ With 4 um of driver PMOS and 0.5/4 um delay inverters (the first sizes tried) th
 The drivers draw their charge from the bias rails. Over the transitions of the logic bench
 the worst is 1.37 pC from VBM (code 111 to 112) and 2.90 pC from VBL (16 to 15), both at
 ff_reswcs_3v6_125, switch gates and drivers together. The gate charge alone is 62 leg switch
-elements of 29.3 fC at tt (section 1.6 of the plan), 1.82 pC, against the bench's 2.28 pC at
-tt. The rest is the drivers' own capacitance and the current that flows through a NAND2 while
-its input crosses the middle. The static draw of the cell is a few nanoamperes from each rail. Most of the charge comes in
-the first 10 ns of a transition (1.68 of 2.28 pC from VBL at tt, 1.84 of 2.90 pC at
-ff_reswcs_3v6_125, in runs of the same bench outside the sign-off run), and the rest when the
-delayed copy switches some 20 to 60 ns later, well inside the rails' recovery of about a
-microsecond, so the bias bench draws all of it in 10 ns.
-The bias bench now injects 1.4 pC on VBM and 2.9 pC on VBL in 10 ns, and with that charge
-the rails miss rail_dip and, at one corner, rail_recovery (see the bias section and
-signoff/pending).
+elements of 29.3 fC at tt (the architecture, section 1.6), 1.82 pC, against the bench's
+2.28 pC at tt. The rest is likely the drivers' own capacitance and the current through a
+NAND2 while its input crosses the middle, though no run has separated the two. The static
+draw of the cell is a few nanoamperes from each rail. Most of the charge comes in the first
+10 ns of a transition (1.68 of 2.28 pC from VBL at tt, 1.84 of 2.90 pC at ff_reswcs_3v6_125,
+in runs of the bench's first form on the rc extraction), and the rest when the delayed copy
+switches some 20 to 60 ns later. That is well inside the rails' recovery of about a
+microsecond, so the bias bench draws all of it in 10 ns: 1.4 pC on VBM and 2.9 pC on VBL.
+With that charge the rails miss rail_dip and, at one corner, rail_recovery (see the bias
+section and signoff/pending).
 
 ### Gate library
 
@@ -1264,15 +1264,15 @@ Each segment has its own NWell, and wells of different supplies are four columns
 the p diffusion by 0.4 um across the gates (pSD.i1), and every input and output leaves on a
 Metal2 stub at a diffusion column, never over a gate. ThickGateOx covers the whole cell.
 
-The upper row faces down and holds both decoder copies, each function above the drivers that
-it feeds. The lower row faces up and holds the delay inverters on VDD, the master drivers on
-VBM and the leg drivers on VBL. The switch gates leave at the lower edge on Metal2, the bits
-enter the channel at its left end on Metal3, and VDD and VSS are joined by Metal1 straps at
-the left. The cell is 244 x 46 um (11,268 um2), and its channel holds 39 tracks. A first
-placement, with the drivers at the right end and the decoders at the left, needed 74 tracks
-and 14,334 um2. The tie strips run the full length of every row, so every device lies well
-inside the 20 um of the kit's latch-up rules (the kit's layout rules, section 7.2
-"Latch-up"), which `tests/test_gates.py` measures on the built GDS.
+The upper row faces down and holds both decoder copies, each function above the drivers that it
+feeds. The lower row faces up and holds the delay inverters on VDD, the master drivers on VBM
+and the leg drivers on VBL. The switch gates leave at the lower edge on Metal2, the bits enter
+the channel at its left end on Metal3, and VDD and VSS are joined by Metal1 straps at the left.
+The cell is 244 x 46 um (11,268 um2), and its channel holds 39 tracks. A first placement, with
+the drivers at the right end and the decoders at the left, needed 74 tracks and 14,334 um2
+(with the first, smaller driver and delay sizes). The tie strips run the full length of every
+row, so every device lies well inside the 20 um of the kit's latch-up rules (the kit's layout
+rules, section 7.2 "Latch-up"), which `tests/test_gates.py` measures on the built GDS.
 
 `make check` runs `connected` and `gates` on the cell with an intent of kind logic: every
 routed net, port and supply is one labelled piece, no piece carries two names, every gate's
@@ -1294,7 +1294,7 @@ via pads. A cycle in the constraint graph is refused with the nets and columns t
 because a dogleg at a pin cannot break every cycle. Some offsets of the upper row against
 the lower one give such cycles; the cell uses an offset of 50 columns, which routes. The
 first form of the router, left-edge tracks below a row of units, still serves the unit
-arrays, the ladder, the mirrors and the resistor strings, and their GDS is unchanged.
+arrays, the ladder, the mirrors and the resistor strings, and its code is as it was.
 
 ### Bench and rows
 
