@@ -214,16 +214,16 @@ class GateRow:
                 box("Metal2", x - geom.VIA_PAD / 2, y_via, x + geom.VIA_PAD / 2, top)
                 stubs.append((x, gate["net"], "channel"))
                 continue
-            stubs += self._draw_gate(canvas, box, fy, gate, x, y_gap, p_bottom, top)
+            stubs += self._draw_gate(canvas, box, fy, gate, x, h, p_bottom, top)
         return stubs, rails
 
-    def _draw_gate(self, canvas, box, fy, gate, x0, y_gap, p_bottom, top):
+    def _draw_gate(self, canvas, box, fy, gate, x0, h, p_bottom, top):
         kind = KINDS[gate["kind"]]
+        y_gap = h["gap"]
         span, offsets = gate_span(gate)
         steps = span // len(kind["inputs"])
         l = gate["l"]
         n_bottom, p_top = pdk.snap(y_gap - gate["wn"]), pdk.snap(p_bottom + gate["wp"])
-        h = self.heights()
         n_rail, p_rail = h["n_rail"], h["p_rail"]
         x_end = x0 + span * COLUMN
 

@@ -14,8 +14,7 @@ TGO_MARGIN = 0.40     # ThickGateOx past the drawn devices
 
 class Logic:
     def __init__(self, description):
-        from . import pdk as kit
-        kit.check_kit(description.get("kit", kit.KIT))
+        pdk.check_kit(description.get("kit", pdk.KIT))
         self.description = description
         self.name = description["name"]
         self.nets = description["nets"]

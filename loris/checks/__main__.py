@@ -4,6 +4,7 @@ import argparse
 import os
 import sys
 
+from ..intent import LOGIC
 from . import CHECKS, LOGIC_CHECKS, InputError, extraction
 
 
@@ -24,7 +25,7 @@ def main(argv=None):
     for name, check in CHECKS.items():
         if args.only and name not in args.only:
             continue
-        if extracted.intent.get("kind") == "logic" and name not in LOGIC_CHECKS:
+        if extracted.intent.get("kind") == LOGIC and name not in LOGIC_CHECKS:
             print(f"{name} FAIL the intent is a logic cell's, which has no unit groups")
             failed = True
             continue

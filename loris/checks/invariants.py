@@ -6,6 +6,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
+from ..intent import LOGIC
 from .extract import ROUTED, TIES, extraction
 
 TIE_NAME = {"ptap": "substrate-tie", "ntap": "well-tie"}
@@ -319,7 +320,7 @@ def check_connected(layout_or_path, intent=None):
         problems.append(f"no unit gates in cell {extracted.top.name}")
 
     # a logic cell: every gate's poly reaches a listed net
-    if extracted.intent.get("kind") == "logic":
+    if extracted.intent.get("kind") == LOGIC:
         for unit in extracted.units:
             if not extracted.listed_names(unit.gate_net):
                 problems.append(f"{_where(extracted, unit)} gate on {extracted.net_text(unit.gate_net)}, "
